@@ -1,0 +1,219 @@
+Design review
+=============
+
+The table lists each finding of the design review with the case that fails,
+its severity, the fix carried into the design and the test or run of this
+project that must cover it. A row is marked open while the part it concerns is
+not built. Only the differential-pair and mirror primitives are built so far,
+and no finding concerns either of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 15 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The rest conductance of the limiter is missing from the loop equation
+       (the reference paper, section IV, eq. (8)). With E = 80 mV and 170 to
+       200 mVpp, R_N conducts 4.2 to 6 uS at VCM, about 0.04 of gm. At the
+       worst sample (epsilon 0.05) start-up needs 2.0 to 2.2 us and the
+       amplitude drops to 40 to 75 mV peak. At the 10 MHz end (epsilon about
+       0.04) the oscillation dies out.
+     - Breaks startup_mc and tuning_low.
+     - The sizing adds G_L0/gm, the conductance of the limiter at VCM taken
+       from a rest-point bench at every corner. The knee current is mirrored
+       from ibias. The net excess stays at 0.065 or more at the lowest
+       corner, sample and point of the sweep.
+     - ``bench/primitives/limiter.sp`` knee and rest-conductance figures, a
+       sizing test against a small-start transient, qosc rows startup and
+       startup_mc
+     - open (limiter not built)
+   * - R2
+     - With L = 1 um the top mirror puts its pole at 130 to 280 MHz. The lag
+       of gm1 at 20 MHz is then 5.9 to 7.5 deg across the corners, which
+       gives 4 to 6.5 deg of quadrature error. The term 2 Omega/omega_z
+       reaches 0.13 to 0.21 and drives r3 - r4 below zero.
+     - Breaks quadrature and quadrature_mc.
+     - The top mirror is drawn at L = 0.35 to 0.5 um, with its pole above
+       600 MHz. omega_z is taken from the AC bench at all five corners. The
+       sizing decides which of gm3 and gm4 is the larger.
+     - ota row phase_pole at five corners, qosc rows quadrature and
+       quadrature_mc
+     - open (transconductor not built)
+   * - R3
+     - An output held at vss in sleep opens a path through the top mirror.
+       One transconductor with a 7/0.35 mirror draws 183 nA at ff, 85 C and
+       1.26 V, against 0.66 nA with its output floating or at vdd.
+     - Breaks sleep_current once the R2 fix is in.
+     - The outputs are never held at vss. Every path from vdd to vss in sleep
+       passes through an off NMOS. The start-up kick is the release from a
+       held state that opens no such path (both outputs high).
+     - qosc row sleep_current at ff_hot, a sleep operating point for each
+       transconductor
+     - open (oscillator not built)
+   * - R4
+     - The upper-knee reference VREF_L = VCM + E - Vgs(knee) falls to -0.02
+       to -0.2 V at ss cold with VCM at 0.40 V and E at 80 mV. With VREF_L
+       floored at 50 mV the limiter clamps one side, and THD of I reaches 3.3
+       to 3.8 % at ss_cold and ff_cold. The waveform then looks like the
+       open-limiter fault.
+     - Breaks thd_i.
+     - VCM and E are set by the limiter as well as by the input pair, with
+       VREF_L at 0.08 V or more and VREF_H at least 0.1 V below vdd at every
+       corner. D1 runs in weak inversion (W/L about 100/0.5, Vgs 0.39 to
+       0.42 V at ss cold). E is about 100 mV and VCM about 0.42 V. A DC
+       window bench must show the window closed before any layout is drawn.
+       If it cannot be closed, the conflict with the two diode-connected
+       devices is recorded with three attempts, and the rows stay pending
+       with their best figures.
+     - ``bench/primitives/limiter.sp`` VREF margins at five corners, qosc
+       row thd_i at ss_cold with VCM at each end of its tolerance
+     - open (limiter not built)
+   * - R5
+     - With the input pair and tail sized at 20 MHz, VCM can be no higher
+       than 0.36 V at ss cold at the top of the sweep (Vsg 0.63 V at 31 uA,
+       W = 20 um). The top of the tuning range falls from 46 to 40.5 MHz as
+       VCM moves from 0.36 to 0.44 V.
+     - Risks tuning_high at ss_cold.
+     - The input pair is about 80 um wide at L = 0.35 um (Vsg 0.57 V at
+       31 uA, ss cold) and the tail about W/L 300/1. A wide pair in weak
+       inversion compresses at about +-2 n Ut, so its linear range is
+       extended to at least 1.5 E (multi-tanh or an equivalent).
+     - qosc row tuning_high at ss_cold, ota rows output_swing and gm
+     - open (transconductor not built)
+   * - R6
+     - The tune bench reports 8.2 MHz from a decaying loop (the kick still
+       ringing in a 1.5 us window). The same window is too short to hold a
+       settled oscillation at 6.9 MHz, the bottom of the sweep at ss_hot. The
+       0.8 us trim transients end before the lowest excess has settled.
+     - Breaks tuning_low through a false pass, risks the run20 rows.
+     - Transients are sized in periods. A frequency is printed only when the
+       envelope of the last five cycles lies within 2 % of the five before.
+       Trim transients last at least 1.5 us and start from the tt ibias
+       table. The condition B > 0 is evaluated at the actual bottom
+       frequency at every corner and sample.
+     - a measurement test on a decaying ideal loop that must print no
+       frequency
+     - open (oscillator benches not built)
+   * - R7
+     - With 10 mV of DC offset between I and Q, crossings taken at VCM give
+       87.8 deg on rising edges and 100.6 deg on falling edges, while the
+       fundamentals are 94.7 deg apart.
+     - Risks quadrature_mc.
+     - The quadrature error is the phase difference of the fundamentals of
+       I and Q, taken by ngspice fourier over one window at the measured
+       frequency.
+     - a measurement test with a known phase and a known I/Q offset
+     - open (measurement includes not built)
+   * - R8
+     - A passive PMOS stack for VCM draws 45 nA at ss cold and 42.7 uA at ff
+       hot per 8 um of width. Sized for 30 uA at ff hot, it needs 2.6 us to
+       settle at ss cold.
+     - Breaks startup at ss_cold or active_current at ff_hot.
+     - VCM is made by a low-current ratio reference and a follower biased
+       from the bias block. It settles within 100 ns at ss cold and draws no
+       more than 10 uA at ff hot.
+     - qosc row startup at ss_cold from the held state, qosc row
+       active_current at ff_hot
+     - open (oscillator not built)
+   * - R9
+     - Halving only the input pair of gm2 lowers the top of the sweep by 10.4
+       to 10.7 % at ss_hot, and the fault goes unseen once the margin exceeds
+       about 11 %. With one limiter device open, THD of I reaches only 1.7 to
+       2.1 % at epsilon 0.05.
+     - Risks two fault entries.
+     - The gm2 fault halves the width of every device of that
+       transconductor, the tail unit included. The computed margin of each
+       fault is recorded in the design review table, and a fault that
+       escapes is listed as a miss. The design is not weakened to catch a
+       fault.
+     - faults check of the qosc configuration
+     - open (oscillator not built)
+   * - R10
+     - The compared row for the pole shift has no small start to measure,
+       because every bench starts from the kick. A small start gives
+       2.9e6 /s against 5.0e6 /s from eq. (8), because the rest conductance
+       of R_N is missing from it.
+     - Minor (stretch row).
+     - A small-start run (.ic of 10 mV on out_i, no kick) measures the growth
+       rate, which is compared with eq. (8) including G_L0/(2C).
+     - predict bench, qosc row predicted_pole_shift
+     - open (oscillator benches not built)
+   * - R11
+     - The top of the sweep needs 3.5 times the tt 20 MHz current rather than
+       2.5 times, and the ss hot trim needs 1.32 times the tt current rather
+       than 1.6 times. A 48-device loop takes 14.6 s per 3 us at a 50 ps
+       step. With the longer benches of R6, qosc grows to about 45 minutes on
+       two cores.
+     - Minor (budgets).
+     - The budgets are redone with these figures. The transient step is a
+       fraction of the period (T/250). The CI time is measured at the first
+       qosc landing against the limit of 60 minutes on two cores.
+     - CI time in the closing note of each qosc issue
+     - open (oscillator not built)
+
+Second review of the plan
+-------------------------
+
+The four cases below were found by reading the design, and none of them was
+simulated. Each row gives the rule that the design now carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 40 10
+
+   * - ID
+     - Case
+     - Rule carried into the design
+     - Status
+   * - C1
+     - The limiter references VREF_L and VREF_H are replica sources whose
+       sinks carry only the knee current (0.2 to 0.5 uA). At 20 MHz the
+       limiter must absorb about 1.1 uA peak (0.08 x 126 uS x 0.11 V), so at
+       least about 0.28 uA flows into VREF_L on average and the knee moves.
+       Without decoupling, VREF_L follows out_i. With 1 pF of decoupling,
+       wake-up from sleep takes about 1.2 us at 0.5 uA, which exceeds the
+       1 us start-up limit, because out_i held at vdd charges VREF_L to about
+       0.7 V through D1. A limiter bench run at DC only would pass.
+     - The references are driven by low-impedance buffers sized for the
+       average and peak current of the limiter and for the wake-up charge.
+       Their current and headroom are part of the budgets. The limiter bench
+       loads them with the pulsed current of the limiter.
+     - open (limiter not built), listed in signoff/pending
+   * - C2
+     - The VCM window was worked out for a plain input pair. A linearized
+       pair at the top of the sweep carries 87 uA (a 25 uA tail at 20 MHz
+       times 3.5), about 44 uA per side, which adds about 20 mV of Vsg. With
+       split tails the source of the driven side rises by at least half of
+       the 115 mV peak (58 mV). The upper bound at ss cold then drops to
+       about 1.14 - 0.075 - 0.59 - 0.058 = 0.417 V. That is below the nominal
+       VCM of 0.425 V while the limiter needs 0.40 V or more, and the
+       +-25 mV tolerance no longer fits.
+     - The window is recomputed for every linearization candidate at its own
+       top-of-sweep current and source swing. A window of at least +-25 mV
+       at ss cold is a condition of the choice, which is made before VCM and
+       the limiter are designed.
+     - open (transconductor not built), listed in signoff/pending
+   * - C3
+     - Start-up can pass while the frequency is still settling. A slow PMOS
+       bias line that leaves the tail current 10 % low at 0.9 us keeps the
+       amplitude within 10 %, because the replicas set the knees, but the
+       frequency is up to 10 % low.
+     - startup_us ends at the later of two instants. One is where every
+       later half-cycle peak stays within 10 % of the final amplitude, and the
+       other is where every later period stays within 1 % of the final
+       period.
+     - open (oscillator benches not built), listed in signoff/pending
+   * - C4
+     - In the run20 trim search, the ngspice ``reset`` command evaluates the
+       ``agauss()`` mismatch parameters again, and each trim step may then
+       simulate a different mismatch sample.
+     - Every trim step and the final run use one fixed circuit. The final
+       run measures the frequency again and prints no run20 figure when it
+       lies more than 1 % from 20 MHz.
+     - STATUS-C4
