@@ -1,0 +1,5 @@
+include = "signoff/primitives.limits.toml"
+
+[library]
+cells = [
+]

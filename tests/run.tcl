@@ -1,0 +1,355 @@
+# tclsh tests/run.tcl [NAME ...]
+# runs the project's own tests after `make`; a failing test listed as
+# tests:NAME in signoff/pending is reported as a listed miss
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source layout/primitive.tcl
+
+set work [file join $root build tests]
+file delete -force $work
+file mkdir $work
+
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+
+proc fail {message} {
+    return -code error -errorcode TEST $message
+}
+
+proc check {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        fail $message
+    }
+}
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# runs a command, returns {status output}
+proc run {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            return [list [lindex [dict get $options -errorcode] 2] $output]
+        }
+        return [list 1 $output]
+    }
+    return [list 0 $output]
+}
+
+proc grid_cells {} {
+    return [split [string trim [exec tclsh layout/cells.tcl signoff/primitives.toml]] \n]
+}
+
+proc toml_var {path name} {
+    if {![regexp "\n$name\\s*=\\s*\"(\[^\"\]*)\"" [slurp $path] -> value]} {
+        fail "$path has no \[vars\] entry $name"
+    }
+    return $value
+}
+
+# figures printed as "name = number"
+proc figures {output} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# a bench deck with an ideal cell in place of the extracted one
+proc run_bench {deck cell_text name} {
+    set text [string map [list "{vdd}" 1.2] [slurp $deck]]
+    set lines [split $text \n]
+    set text [join [concat [lrange $lines 0 0] [list $cell_text] [lrange $lines 1 end]] \n]
+    set path [file join $::work $name.sp]
+    spit $path $text
+    lassign [run ngspice -b $path] status output
+    spit [file join $::work $name.out] $output
+    return [list $status [figures $output] $output]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+set tests {}
+proc test {name body} {
+    lappend ::tests $name $body
+}
+
+proc run_test {body} {
+    eval $body
+}
+
+# parameters
+
+set bad_names {
+    diffpair_pfet_w4_l0p345_f2    {L = 0.345 um is below 0.35}
+    diffpair_nfet_w4_l0p145_f2    {L = 0.145 um is below 0.15}
+    diffpair_pfet_w0p415_l0p35_f2 {W = 0.415 um is below 0.42}
+    diffpair_qfet_w4_l0p35_f2     {unknown device type 'qfet'}
+    diffpair_pfet_w4_l0p35_f3     {3 fingers per side cannot be common-centroid}
+    diffpair_pfet_w4p0012_l0p35_f2 {not on the 0.005 um grid}
+    diffpair_pfet_w4_l0p35        {not a primitive's cell name}
+    mirror_nfet_w2_l0p5_u2_r0x4   {ratio 0:4 has a side of 0 units}
+    mirror_nfet_w2_l0p5_u2_r3x0   {ratio 3:0 has a side of 0 units}
+    mirror_nfet_w2_l0p5_u1_r1x1   {cannot centre both sides}
+    mirror_pfet_w2_l0p3_u2_r1x1   {L = 0.3 um is below 0.35}
+}
+
+test netlist_rejects_bad_parameters {
+    foreach {name message} $::bad_names {
+        set out [file join $::work $name.spice]
+        lassign [run tclsh layout/write_netlist.tcl $name $out] status output
+        check {$status != 0} "$name: the netlist writer accepted it"
+        check {[string first $message $output] >= 0} "$name: expected '$message', got '$output'"
+        check {![file exists $out] && ![file exists $out.part]} "$name: a netlist was written"
+    }
+}
+
+test layout_rejects_bad_parameters {
+    foreach {name message} $::bad_names {
+        set out [file join $::work $name.gds]
+        set ::env(CELL) $name
+        set ::env(GDS) $out
+        lassign [run magic -dnull -noconsole -rcfile $::magicrc layout/draw_cell.tcl </dev/null] status output
+        check {$status != 0} "$name: the layout generator accepted it"
+        check {[string first $message $output] >= 0} "$name: expected '$message' from the generator"
+        check {![file exists $out] && ![file exists $out.part]} "$name: a GDS was written"
+    }
+}
+
+test limits_themselves_accepted {
+    foreach name {diffpair_pfet_w0p42_l0p35_f2 diffpair_nfet_w0p42_l0p15_f4 mirror_nfet_w0p42_l0p15_u1_r2x4} {
+        set out [file join $::work $name.spice]
+        lassign [run tclsh layout/write_netlist.tcl $name $out] status output
+        check {$status == 0} "$name: rejected ($output)"
+        check {[file exists $out]} "$name: no netlist written"
+    }
+}
+
+# the drawing against the netlist, counted from the built GDS
+
+test netlist_matches_gds {
+    set cells [grid_cells]
+    set paths {}
+    foreach cell $cells {
+        check {[file exists build/gds/$cell.gds]} "build/gds/$cell.gds is missing (run make)"
+        lappend paths build/gds/$cell.gds
+    }
+    lassign [run $::python tests/gds_devices.py {*}$paths] status output
+    check {$status == 0} "gds_devices.py failed: $output"
+    set drawn {}
+    foreach line [split [string trim $output] \n] {
+        lassign $line cell model w l count
+        dict set drawn $cell "$model w=$w l=$l" $count
+    }
+    foreach cell $cells {
+        set written {}
+        foreach line [split [slurp build/netlist/$cell.spice] \n] {
+            if {[regexp {^X\S+ \S+ \S+ \S+ \S+ (\S+) w=(\S+) l=(\S+)$} $line -> model w l]} {
+                dict incr written "$model w=$w l=$l"
+            }
+        }
+        check {[dict exists $drawn $cell]} "$cell: no device found in the GDS"
+        set have [lsort -stride 2 [dict get $drawn $cell]]
+        set want [lsort -stride 2 $written]
+        check {$have eq $want} "$cell: GDS has {$have}, netlist has {$want}"
+    }
+}
+
+test gds_count_sees_a_missing_gate {
+    set cell diffpair_nfet_w1_l0p35_f2
+    set text [slurp build/netlist/$cell.spice]
+    set devices [regexp -all -line {^X} $text]
+    lassign [run $::python tests/gds_devices.py build/gds/$cell.gds] status output
+    check {$status == 0} "gds_devices.py failed: $output"
+    check {[lindex $output 4] == $devices} "GDS count [lindex $output 4] against $devices written"
+    lassign [run $::python tests/gds_devices.py tests/cases/no_such.gds] status output
+    check {$status != 0} "a missing GDS gave a count"
+}
+
+# arrangement
+
+test rows_are_common_centroid {
+    foreach cell [concat [grid_cells] {diffpair_pfet_w4_l0p35_f8 mirror_nfet_w2_l0p5_u4_r1x3}] {
+        set plan [primitive::dispatch $cell plan]
+        set totals {A 0 B 0}
+        foreach row [dict get $plan rows] {
+            set gates [dict get $row gates]
+            foreach letter {A B} {
+                set centre [arrange::centroid $gates $letter]
+                check {abs($centre) < 1e-9} "$cell: $letter centred at $centre pitches"
+                dict incr totals $letter [llength [lsearch -all $gates $letter]]
+            }
+            arrange::strips [dict get $row start] $gates
+        }
+        set params [cellname::parse $cell]
+        if {[dict get $params kind] eq "diffpair"} {
+            set expected [list A [dict get $params fingers] B [dict get $params fingers]]
+        } else {
+            set unit [dict get $params unit]
+            set expected [list A [expr {[dict get $params m] * $unit}] B [expr {[dict get $params n] * $unit}]]
+        }
+        check {$totals eq $expected} "$cell: gates $totals, expected $expected"
+    }
+}
+
+test arrangement_in_both_orders {
+    foreach {a b} {2 8 8 2 4 6 6 4} {
+        lassign [arrange::row $a $b] start gates
+        check {[llength [lsearch -all $gates A]] == $a && [llength [lsearch -all $gates B]] == $b} \
+            "row $a $b gave $gates"
+        check {abs([arrange::centroid $gates A]) < 1e-9 && abs([arrange::centroid $gates B]) < 1e-9} \
+            "row $a $b is not centred: $gates"
+    }
+    check {[catch {arrange::row 3 2}]} "an odd gate count was arranged"
+}
+
+test pair_rows_abba_over_baab {
+    set plan [primitive::dispatch diffpair_pfet_w1_l1_f4 plan]
+    set rows [lmap row [dict get $plan rows] {join [dict get $row gates] ""}]
+    check {$rows eq {ABBA BAAB}} "four fingers per side drew $rows"
+    set plan [primitive::dispatch diffpair_nfet_w1_l1_f2 plan]
+    set rows [lmap row [dict get $plan rows] {join [dict get $row gates] ""}]
+    check {$rows eq {ABBA}} "two fingers per side drew $rows"
+}
+
+# the list of cells
+
+test cell_list_refuses_bad_input {
+    foreach case {garbled_config.toml empty_cells.toml no_such_config.toml} {
+        lassign [run tclsh layout/cells.tcl tests/cases/$case] status output
+        check {$status != 0} "$case: cells.tcl listed '$output'"
+    }
+}
+
+test benches_hold_the_chosen_cells {
+    foreach {bench var} {pair pair mirror mirror} {
+        set cell [toml_var signoff/primitives.toml $var]
+        set deck [slurp bench/primitives/$bench.sp]
+        check {[regexp -line "^Xdut .* $cell\$" $deck]} "bench/primitives/$bench.sp does not hold $cell"
+        check {[lsearch -exact [grid_cells] $cell] >= 0} "$cell is not in the grid"
+    }
+}
+
+# measurements of the benches, on ideal cells of known answer
+
+proc ideal_pair {offset} {
+    return [string map [list @OFFSET@ $offset] [slurp tests/cases/pair_ideal.sp]]
+}
+
+proc ideal_mirror {error} {
+    return [string map [list @ERROR@ $error] [slurp tests/cases/mirror_ideal.sp]]
+}
+
+test pair_offset_known_answer {
+    foreach {offset expected} {50u 50 -50u -50 2m 2000} {
+        lassign [run_bench bench/primitives/pair.sp [ideal_pair $offset] pair_$offset] status found output
+        check {$status == 0} "pair bench on offset $offset failed"
+        check {[dict exists $found offset_signed_uv] && [dict exists $found offset_uv]} \
+            "offset $offset: figures missing in [dict keys $found]"
+        set signed [dict get $found offset_signed_uv]
+        check {[near $signed $expected [expr {abs($expected) * 0.01}]]} \
+            "offset $offset: offset_signed_uv = $signed, expected $expected"
+        check {[near [dict get $found offset_uv] [expr {abs($expected)}] [expr {abs($expected) * 0.01}]]} \
+            "offset $offset: offset_uv = [dict get $found offset_uv]"
+    }
+}
+
+test pair_offset_outside_sweep_prints_nothing {
+    lassign [run_bench bench/primitives/pair.sp [ideal_pair 30m] pair_30m] status found output
+    check {![dict exists $found offset_uv] && ![dict exists $found offset_signed_uv]} \
+        "an offset outside the sweep printed a figure"
+}
+
+test mirror_ratio_known_answer {
+    foreach {error expected} {0.005 0.5 -0.005 -0.5 0.02 2} {
+        lassign [run_bench bench/primitives/mirror.sp [ideal_mirror $error] mirror_$error] status found output
+        check {$status == 0} "mirror bench on error $error failed"
+        check {[dict exists $found ratio_signed_pct] && [dict exists $found ratio_error_pct]} \
+            "error $error: figures missing in [dict keys $found]"
+        set signed [dict get $found ratio_signed_pct]
+        check {[near $signed $expected [expr {abs($expected) * 0.01}]]} \
+            "error $error: ratio_signed_pct = $signed, expected $expected"
+        check {[near [dict get $found ratio_error_pct] [expr {abs($expected)}] [expr {abs($expected) * 0.01}]]} \
+            "error $error: ratio_error_pct = [dict get $found ratio_error_pct]"
+    }
+}
+
+test mirror_bench_without_cell_prints_nothing {
+    lassign [run_bench bench/primitives/mirror.sp "" mirror_missing] status found output
+    check {![dict exists $found ratio_error_pct]} "a run with no cell printed ratio_error_pct"
+}
+
+# the open items
+
+test pending_rows_are_explicit {
+    set lock_names {}
+    foreach line [split [slurp signoff/pending] \n] {
+        if {[string trim $line] eq "" || [string match "#*" $line]} {
+            continue
+        }
+        check {[regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} "pending row without a reason: '$line'"
+        check {[string first * $key] < 0} "wildcard pending row: $key"
+        check {[regexp {^(primitives|ota|qosc|buffer|agc|crossings|tests)[-:]} $key]} \
+            "pending row outside the specification's names: $key"
+    }
+}
+
+# run
+
+set listed {}
+if {[file exists signoff/pending]} {
+    foreach line [split [slurp signoff/pending] \n] {
+        if {[regexp {^tests:(\S+)} $line -> name]} {
+            lappend listed $name
+        }
+    }
+}
+
+set only $argv
+set passed 0
+set failed 0
+set status 0
+foreach {name body} $tests {
+    if {[llength $only] && [lsearch -exact $only $name] < 0} {
+        continue
+    }
+    set error [catch {run_test $body} message]
+    set miss [expr {[lsearch -exact $listed $name] >= 0}]
+    if {$error} {
+        incr failed
+        if {$miss} {
+            puts "MISS $name (listed in signoff/pending): $message"
+        } else {
+            puts "FAIL $name: $message"
+            set status 1
+        }
+    } else {
+        incr passed
+        if {$miss} {
+            puts "FAIL $name passes but is listed as tests:$name in signoff/pending"
+            set status 1
+        } else {
+            puts "ok   $name"
+        }
+    }
+}
+puts "$passed passed, $failed failed"
+exit $status
