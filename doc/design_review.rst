@@ -216,4 +216,15 @@ simulated. Each row gives the rule that the design now carries.
      - Every trim step and the final run use one fixed circuit. The final
        run measures the frequency again and prints no run20 figure when it
        lies more than 1 % from 20 MHz.
-     - STATUS-C4
+     - The case holds for ngspice run on its own. In
+       ``bench/study/reset_mismatch.sp`` (ngspice-45, tt_mm, the extracted
+       ``diffpair_pfet_w4_l0p35_f4``) the drain imbalance was 1.780 uA after
+       ``setseed 11`` and ``reset``, 1.780 uA again after the same two
+       commands, and 0.238 uA after a further ``reset`` without ``setseed``.
+       Under signoff, which runs every bench of this project, one run is one
+       sample. ``bench/study/reset_mismatch_signoff.sp``, run with
+       ``signoff sim --samples 300`` from a scratch copy with a temporary
+       ``[[bench]]`` entry, printed the same imbalance before and after
+       ``reset`` and ``alterparam`` in all 300 samples. The fixed circuit is
+       therefore already handled by signoff. The frequency check in the final
+       run is open (run20 bench not built), listed in signoff/pending.
