@@ -31,11 +31,14 @@ check: all
 test: all
 	tclsh tests/run.tcl
 
+# OPEN is the verdict while signoff/pending holds rows; FAIL and ERROR stop CI
 signoff:
+	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
-		signoff run signoff/$$config.toml | tee build/signoff-$$config.txt; \
-		tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+		signoff run signoff/$$config.toml > build/signoff-$$config.txt 2>&1; \
+		cat build/signoff-$$config.txt; \
+		tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending; \
 	exit $$status
