@@ -23,21 +23,24 @@ proc diffpair::plan {params} {
     set fingers [dict get $params fingers]
     set w [cellname::nm [dict get $params w] W]
     set l [cellname::nm [dict get $params l] L]
+    # the second row takes the drain tracks in the other order, so that both
+    # sides have one near and one far track and equal straps
     set tracks {drain {DA DB} source S}
+    set swapped {drain {DB DA} source S}
 
     if {$fingers == 2} {
         lassign [arrange::row 2 2] start gates
-        set rows [list [dict create start $start gates $gates offset 0 flip 0 \
+        set rows [list [dict create start $start gates $gates offset 0 flip 0 tracks $tracks \
             bars {{drain {A}} {source {B}}}]]
     } else {
         lassign [arrange::row [expr {$fingers / 2}] [expr {$fingers / 2}]] start gates
         set end [lindex $gates 0]
         set middle [expr {$end eq "A" ? "B" : "A"}]
         set rows [list \
-            [dict create start $start gates $gates offset 0 flip 0 \
+            [dict create start $start gates $gates offset 0 flip 0 tracks $tracks \
                 bars [list [list drain $end] [list source $middle]]] \
             [dict create start $start gates [arrange::swapped $gates] offset $row_offset flip 1 \
-                bars [list [list drain $middle] [list source $end]]]]
+                tracks $swapped bars [list [list drain $middle] [list source $end]]]]
     }
 
     set plan [dict create name [dict get $params name] device [dict get $params device] \
@@ -47,7 +50,6 @@ proc diffpair::plan {params} {
         dict set row w $w
         dict set row l $l
         dict set row device [dict get $params device]
-        dict set row tracks $tracks
         dict lappend plan rows $row
     }
     return $plan

@@ -9,9 +9,8 @@ namespace eval row {
     variable cut 170
     variable cut_in 60
 
-    # metal1 over a strip, wide enough to enclose a via1
+    # metal1 over a strip, 260 nm wide for one column, enough to enclose a via1
     variable m1_in 15
-    variable m1_w 260
 
     # distances from the diffusion edge outward
     variable bar_at 340
@@ -68,24 +67,36 @@ proc row::side_y {w side d} {
     return [expr {$side eq "drain" ? $w + $d : -$d}]
 }
 
-proc row::pitch {l} {
+# x of every strip and gate; in a row that starts on a drain strip the
+# interior drain strips serve two fingers and get a contact column for each
+# (mcon 190 nm apart),
+# so that every finger of both sides has one column of its own
+proc row::geometry {row} {
     variable strip
-    return [expr {$strip + $l}]
-}
-
-proc row::strip_x {l i} {
-    return [expr {$i * [pitch $l]}]
-}
-
-proc row::gate_x {l j} {
-    variable strip
-    return [expr {$j * [pitch $l] + $strip}]
-}
-
-proc row::length {l gates} {
-    variable strip
-    set n [expr {[llength $gates] + 2}]
-    return [expr {$n * $l + ($n + 1) * $strip}]
+    set l [dict get $row l]
+    set gates [dict get $row gates]
+    set nets [arrange::strips [dict get $row start] $gates]
+    set count [expr {[llength $gates] + 2}]
+    set x 0
+    set strip_x {}
+    set widths {}
+    set columns {}
+    set gate_x {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set double [expr {[dict get $row start] eq "D" && [string match D* [lindex $nets $i]] \
+            && $i > 1 && $i < $count - 1}]
+        set width [expr {$double ? 2 * $strip + 70 : $strip}]
+        lappend strip_x $x
+        lappend widths $width
+        lappend columns [expr {$double ? 2 : 1}]
+        incr x $width
+        if {$i < $count} {
+            lappend gate_x $x
+            incr x $l
+        }
+    }
+    return [dict create nets $nets strip_x $strip_x width $widths columns $columns \
+        gate_x $gate_x length $x]
 }
 
 proc row::types {device} {
@@ -108,7 +119,6 @@ proc row::draw {row} {
     variable cut
     variable cut_in
     variable m1_in
-    variable m1_w
     variable bar_at
     variable bar_h
     variable dummy_at
@@ -119,16 +129,20 @@ proc row::draw {row} {
     set w [dict get $row w]
     set l [dict get $row l]
     set gates [dict get $row gates]
-    set strips [arrange::strips [dict get $row start] $gates]
+    set geometry [geometry $row]
+    set strips [dict get $geometry nets]
+    set strip_x [dict get $geometry strip_x]
+    set widths [dict get $geometry width]
+    set gate_x [dict get $geometry gate_x]
     set types [row::types [dict get $row device]]
     set all [concat D $gates D]
     set count [llength $all]
-    set length [length $l $gates]
+    set length [dict get $geometry length]
 
     # diffusion and gates
     paint_box [dict get $types diff] 0 0 $length $w
     for {set j 0} {$j < $count} {incr j} {
-        set x [gate_x $l $j]
+        set x [lindex $gate_x $j]
         paint_box [dict get $types gate] $x 0 [expr {$x + $l}] $w
         paint_box poly $x $w [expr {$x + $l}] [expr {$w + 130}]
         paint_box poly $x -130 [expr {$x + $l}] 0
@@ -138,17 +152,20 @@ proc row::draw {row} {
     set tracks [dict get $row tracks]
     for {set i 0} {$i < [llength $strips]} {incr i} {
         set net [lindex $strips $i]
-        set x [expr {[strip_x $l $i] + $cut_in}]
-        paint_box [dict get $types contact] $x $cut_in [expr {$x + $cut}] [expr {$w - $cut_in}]
-        paint_box li $x -20 [expr {$x + $cut}] [expr {$w + 20}]
-        paint_box mcon $x $cut_in [expr {$x + $cut}] [expr {$w - $cut_in}]
+        set left [lindex $strip_x $i]
+        set right [expr {$left + [lindex $widths $i]}]
+        for {set x [expr {$left + $cut_in}]} {$x + $cut + $cut_in <= $right} {incr x [expr {$strip + 70}]} {
+            paint_box [dict get $types contact] $x $cut_in [expr {$x + $cut}] [expr {$w - $cut_in}]
+            paint_box li $x -20 [expr {$x + $cut}] [expr {$w + 20}]
+            paint_box mcon $x $cut_in [expr {$x + $cut}] [expr {$w - $cut_in}]
+        }
 
         set side [strip_side $net]
         set k [lsearch -exact [dict get $tracks $side] $net]
         set bottom [expr {$track_at + $k * ($track_h + $track_gap)}]
         set top [expr {$bottom + $track_h}]
-        set x1 [expr {[strip_x $l $i] + $m1_in}]
-        set x2 [expr {$x1 + $m1_w}]
+        set x1 [expr {$left + $m1_in}]
+        set x2 [expr {$right - $m1_in}]
         if {$side eq "drain"} {
             paint_box m1 $x1 0 $x2 [side_y $w drain $top]
         } else {
@@ -161,7 +178,7 @@ proc row::draw {row} {
     foreach {j inner outer} [list 0 1 0 [expr {$count - 1}] [expr {$count - 1}] $count] {
         set net [lindex $strips $inner]
         set side [strip_side $net]
-        set x [gate_x $l $j]
+        set x [lindex $gate_x $j]
         set centre [expr {$x + $l / 2}]
         set half [expr {max($l, 330) / 2}]
         paint_box poly $x [side_y $w $side 0] [expr {$x + $l}] [side_y $w $side [expr {$dummy_at - 50}]]
@@ -174,8 +191,9 @@ proc row::draw {row} {
         paint_box mcon [expr {$centre - 85}] $pad_y1 [expr {$centre + 85}] $pad_y2
         set left [expr {min($inner, $outer)}]
         set right [expr {max($inner, $outer)}]
-        paint_box m1 [expr {[strip_x $l $left] + $m1_in}] [side_y $w $side [expr {$dummy_at - 60}]] \
-            [expr {[strip_x $l $right] + $m1_in + $m1_w}] [side_y $w $side [expr {$dummy_at + $cut + 60}]]
+        paint_box m1 [expr {[lindex $strip_x $left] + $m1_in}] [side_y $w $side [expr {$dummy_at - 60}]] \
+            [expr {[lindex $strip_x $right] + [lindex $widths $right] - $m1_in}] \
+            [side_y $w $side [expr {$dummy_at + $cut + 60}]]
     }
 
     # poly bars with a contact over every gate, and a local-interconnect bus
@@ -188,7 +206,7 @@ proc row::draw {row} {
             if {[lsearch -exact $letters [lindex $all $j]] < 0} {
                 continue
             }
-            set x [gate_x $l $j]
+            set x [lindex $gate_x $j]
             if {$first eq ""} {
                 set first $x
             }

@@ -145,6 +145,41 @@ test limits_themselves_accepted {
 
 # the drawing against the netlist, counted from the built GDS
 
+proc netlist_devices {text} {
+    set written {}
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+ \S+ \S+ \S+ \S+ (\S+) w=(\S+) l=(\S+)$} $line -> model w l]} {
+            dict incr written "$model w=$w l=$l"
+        }
+    }
+    return $written
+}
+
+# device counts from gds_devices.py output: cell -> {kind count}
+proc gds_devices {paths} {
+    lassign [run $::python tests/gds_devices.py {*}$paths] status output
+    check {$status == 0} "gds_devices.py failed: $output"
+    set drawn {}
+    foreach line [split [string trim $output] \n] {
+        check {[llength $line] == 5} "gds_devices.py printed '$line'"
+        lassign $line cell model w l count
+        dict set drawn $cell "$model w=$w l=$l" $count
+    }
+    return $drawn
+}
+
+proc device_mismatch {cell drawn text} {
+    if {![dict exists $drawn $cell]} {
+        return "$cell: no device found in the GDS"
+    }
+    set have [lsort -stride 2 [dict get $drawn $cell]]
+    set want [lsort -stride 2 [netlist_devices $text]]
+    if {$have ne $want} {
+        return "$cell: GDS has {$have}, netlist has {$want}"
+    }
+    return ""
+}
+
 test netlist_matches_gds {
     set cells [grid_cells]
     set paths {}
@@ -152,36 +187,26 @@ test netlist_matches_gds {
         check {[file exists build/gds/$cell.gds]} "build/gds/$cell.gds is missing (run make)"
         lappend paths build/gds/$cell.gds
     }
-    lassign [run $::python tests/gds_devices.py {*}$paths] status output
-    check {$status == 0} "gds_devices.py failed: $output"
-    set drawn {}
-    foreach line [split [string trim $output] \n] {
-        lassign $line cell model w l count
-        dict set drawn $cell "$model w=$w l=$l" $count
-    }
+    set drawn [gds_devices $paths]
     foreach cell $cells {
-        set written {}
-        foreach line [split [slurp build/netlist/$cell.spice] \n] {
-            if {[regexp {^X\S+ \S+ \S+ \S+ \S+ (\S+) w=(\S+) l=(\S+)$} $line -> model w l]} {
-                dict incr written "$model w=$w l=$l"
-            }
-        }
-        check {[dict exists $drawn $cell]} "$cell: no device found in the GDS"
-        set have [lsort -stride 2 [dict get $drawn $cell]]
-        set want [lsort -stride 2 $written]
-        check {$have eq $want} "$cell: GDS has {$have}, netlist has {$want}"
+        set problem [device_mismatch $cell $drawn [slurp build/netlist/$cell.spice]]
+        check {$problem eq ""} $problem
     }
 }
 
-test gds_count_sees_a_missing_gate {
+test device_comparison_sees_a_change {
     set cell diffpair_nfet_w1_l0p35_f2
+    set drawn [gds_devices [list build/gds/$cell.gds]]
     set text [slurp build/netlist/$cell.spice]
-    set devices [regexp -all -line {^X} $text]
-    lassign [run $::python tests/gds_devices.py build/gds/$cell.gds] status output
-    check {$status == 0} "gds_devices.py failed: $output"
-    check {[lindex $output 4] == $devices} "GDS count [lindex $output 4] against $devices written"
-    lassign [run $::python tests/gds_devices.py tests/cases/no_such.gds] status output
-    check {$status != 0} "a missing GDS gave a count"
+    check {[device_mismatch $cell $drawn $text] eq ""} "the built cell does not match"
+    set lines [split $text \n]
+    set first [lsearch -regexp $lines {^XA}]
+    set fewer [join [lreplace $lines $first $first] \n]
+    check {[device_mismatch $cell $drawn $fewer] ne ""} "a netlist with one device fewer matched"
+    set longer [string map {l=0.35 l=0.4} $text]
+    check {[device_mismatch $cell $drawn $longer] ne ""} "a netlist with another L matched"
+    check {[device_mismatch other_cell $drawn $text] ne ""} "a cell with no GDS matched"
+    check {[catch {gds_devices [list tests/cases/no_such.gds]}]} "a missing GDS gave a count"
 }
 
 # arrangement
@@ -299,17 +324,36 @@ test mirror_bench_without_cell_prints_nothing {
 
 # the open items
 
-test pending_rows_are_explicit {
-    set lock_names {}
-    foreach line [split [slurp signoff/pending] \n] {
+proc pending_problems {path} {
+    set problems {}
+    foreach line [split [slurp $path] \n] {
         if {[string trim $line] eq "" || [string match "#*" $line]} {
             continue
         }
-        check {[regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} "pending row without a reason: '$line'"
-        check {[string first * $key] < 0} "wildcard pending row: $key"
-        check {[regexp {^(primitives|ota|qosc|buffer|agc|crossings|tests)[-:]} $key]} \
-            "pending row outside the specification's names: $key"
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            lappend problems "row without a reason: '$line'"
+            continue
+        }
+        if {[string first * $key] >= 0} {
+            lappend problems "wildcard row: $key"
+        }
+        if {![regexp {^(primitives|ota|qosc|buffer|agc|crossings|tests)[-:]} $key]} {
+            lappend problems "row outside the specification's names: $key"
+        }
     }
+    return $problems
+}
+
+test pending_rows_are_explicit {
+    set problems [pending_problems signoff/pending]
+    check {[llength $problems] == 0} [join $problems "; "]
+}
+
+test pending_check_refuses_bad_rows {
+    foreach case {pending_wildcard.txt pending_no_reason.txt pending_foreign.txt} {
+        check {[llength [pending_problems tests/cases/$case]] > 0} "$case passed the pending check"
+    }
+    check {[catch {pending_problems tests/cases/no_such_pending.txt}]} "a missing pending file passed"
 }
 
 # run

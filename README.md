@@ -1,0 +1,50 @@
+# tailcellkit
+
+tailcellkit is a set of SKY130 analog layout primitives, written as Magic Tcl procedures that draw a cell and write its SPICE subcircuit from the same parameters, and a duty-cycled OTA-C quadrature oscillator (qosc) built from them. The oscillator is meant for a sensor interface that wakes a quadrature reference, lets it settle, measures and puts it back to sleep many times a second. Its limits are the locked files under `signoff/`.
+
+The common-centroid differential pair and the ratioed current mirror are built, with their grids, benches and sign-off. The transconductor, the oscillator and the other primitives are not built yet, and every row, cell, view and fault still missing is listed in `signoff/pending`.
+
+## Set-up
+
+On a machine with the tools below, two commands do everything:
+
+```
+make          # every layout (GDS) and netlist of the grids, from source
+make check    # the project's tests, then signoff run on every configuration, then signoff/pending
+```
+
+`.ci/run` installs the Debian packages that the build uses and calls the same two commands.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool the project needs and does not contain. `make check` runs `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/qosc.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `make check` accepts it. `SIGNOFF FAIL` or `SIGNOFF ERROR` stops it.
+
+## Tools
+
+Versions as found on the build machine.
+
+| Tool | Version | Used for |
+|---|---|---|
+| signoff | 1.6c | DRC (KLayout deck and Magic full rules), LVS, extraction, benches over corners and mismatch, planted faults |
+| Magic | 8.3.629 | drawing the primitives (`layout/*.tcl`), GDS output |
+| Netgen | 1.5.321 | LVS, through signoff |
+| KLayout | 0.30.8 | DRC through signoff, and the GDS device count of the tests (Python module in `$PYTHON_EXE`) |
+| ngspice | 45 | benches |
+| Tcl | 8.6.16 | netlist writers, tests, cell list |
+| SKY130 PDK | sky130A under `$PDK_ROOT` | devices, models, rule decks |
+| xschem | 3.4.7 | schematics of the transconductor and the oscillator (not drawn yet) |
+| OpenVAF | OpenVAF-reloaded (`openvaf`) | the Verilog-A model of the oscillator (not written yet) |
+
+The specification names OpenVAF and xschem. This machine serves OpenVAF as the OpenVAF-reloaded fork, installed as `openvaf` and `openvaf-r`, and xschem as version 3.4.7.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `layout/` | one Magic Tcl file per primitive, the shared row drawing and the build drivers |
+| `bench/` | ngspice decks per block; `bench/study/` holds one-off study decks |
+| `signoff/` | the three configurations, the locked copies and `pending` |
+| `doc/` | reference manual of the primitives, design review table |
+| `tests/` | `run.tcl`, `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere), `faults/` (patches) |
+| `design/` | xschem schematics and symbols (none yet) |
+| `build/` | everything built, never committed |
