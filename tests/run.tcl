@@ -275,46 +275,38 @@ test benches_hold_the_chosen_cells {
 
 # measurements of the benches, on ideal cells of known answer
 
-proc ideal_pair {offset} {
-    return [string map [list @OFFSET@ $offset] [slurp tests/cases/pair_ideal.sp]]
+proc ideal_cell {case value} {
+    return [string map [list @VALUE@ $value] [slurp tests/cases/${case}_ideal.sp]]
 }
 
-proc ideal_mirror {error} {
-    return [string map [list @ERROR@ $error] [slurp tests/cases/mirror_ideal.sp]]
-}
-
-test pair_offset_known_answer {
-    foreach {offset expected} {50u 50 -50u -50 2m 2000} {
-        lassign [run_bench bench/primitives/pair.sp [ideal_pair $offset] pair_$offset] status found output
-        check {$status == 0} "pair bench on offset $offset failed"
-        check {[dict exists $found offset_signed_uv] && [dict exists $found offset_uv]} \
-            "offset $offset: figures missing in [dict keys $found]"
-        set signed [dict get $found offset_signed_uv]
-        check {[near $signed $expected [expr {abs($expected) * 0.01}]]} \
-            "offset $offset: offset_signed_uv = $signed, expected $expected"
-        check {[near [dict get $found offset_uv] [expr {abs($expected)}] [expr {abs($expected) * 0.01}]]} \
-            "offset $offset: offset_uv = [dict get $found offset_uv]"
+# the bench on an ideal cell must print the signed figure and its magnitude
+# within 1 % of the expected one, for each {value expected} of the cases
+proc known_answer {bench cases signed magnitude} {
+    foreach {value expected} $cases {
+        lassign [run_bench bench/primitives/$bench.sp [ideal_cell $bench $value] ${bench}_$value] status found
+        check {$status == 0} "$bench bench on $value failed"
+        check {[dict exists $found $signed] && [dict exists $found $magnitude]} \
+            "$bench on $value: figures missing in [dict keys $found]"
+        set tolerance [expr {abs($expected) * 0.01}]
+        check {[near [dict get $found $signed] $expected $tolerance]} \
+            "$bench on $value: $signed = [dict get $found $signed], expected $expected"
+        check {[near [dict get $found $magnitude] [expr {abs($expected)}] $tolerance]} \
+            "$bench on $value: $magnitude = [dict get $found $magnitude]"
     }
 }
 
+test pair_offset_known_answer {
+    known_answer pair {50u 50 -50u -50 2m 2000} offset_signed_uv offset_uv
+}
+
 test pair_offset_outside_sweep_prints_nothing {
-    lassign [run_bench bench/primitives/pair.sp [ideal_pair 30m] pair_30m] status found output
+    lassign [run_bench bench/primitives/pair.sp [ideal_cell pair 30m] pair_30m] status found
     check {![dict exists $found offset_uv] && ![dict exists $found offset_signed_uv]} \
         "an offset outside the sweep printed a figure"
 }
 
 test mirror_ratio_known_answer {
-    foreach {error expected} {0.005 0.5 -0.005 -0.5 0.02 2} {
-        lassign [run_bench bench/primitives/mirror.sp [ideal_mirror $error] mirror_$error] status found output
-        check {$status == 0} "mirror bench on error $error failed"
-        check {[dict exists $found ratio_signed_pct] && [dict exists $found ratio_error_pct]} \
-            "error $error: figures missing in [dict keys $found]"
-        set signed [dict get $found ratio_signed_pct]
-        check {[near $signed $expected [expr {abs($expected) * 0.01}]]} \
-            "error $error: ratio_signed_pct = $signed, expected $expected"
-        check {[near [dict get $found ratio_error_pct] [expr {abs($expected)}] [expr {abs($expected) * 0.01}]]} \
-            "error $error: ratio_error_pct = [dict get $found ratio_error_pct]"
-    }
+    known_answer mirror {0.005 0.5 -0.005 -0.5 0.02 2} ratio_signed_pct ratio_error_pct
 }
 
 test mirror_bench_without_cell_prints_nothing {

@@ -13,7 +13,8 @@ Xdut din din dout vdd vdd mirror_pfet_w2_l0p5_u2_r1x1
 .control
 set num_threads=1
 op
-let ratio_signed_pct = (i(vout) / (@iin[dc] * 1) - 1) * 100
+let drawn_ratio = 1
+let ratio_signed_pct = (i(vout) / (@iin[dc] * drawn_ratio) - 1) * 100
 let ratio_error_pct = abs(ratio_signed_pct)
 print ratio_error_pct
 print ratio_signed_pct
