@@ -28,21 +28,6 @@ proc row::um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
 }
 
-proc row::paint_box {type x1 y1 x2 y2} {
-    variable oy
-    variable sy
-    set ya [expr {$oy + $sy * $y1}]
-    set yb [expr {$oy + $sy * $y2}]
-    if {$ya > $yb} {
-        lassign [list $ya $yb] yb ya
-    }
-    if {$x1 > $x2} {
-        lassign [list $x1 $x2] x2 x1
-    }
-    box [um $x1] [um $ya] [um $x2] [um $yb]
-    paint $type
-}
-
 proc row::global_y {y} {
     variable oy
     variable sy
@@ -52,7 +37,13 @@ proc row::global_y {y} {
 proc row::global_box {x1 y1 x2 y2} {
     set ya [global_y $y1]
     set yb [global_y $y2]
-    return [list $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]]
+    return [list [expr {min($x1, $x2)}] [expr {min($ya, $yb)}] [expr {max($x1, $x2)}] [expr {max($ya, $yb)}]]
+}
+
+proc row::paint_box {type x1 y1 x2 y2} {
+    lassign [global_box $x1 $y1 $x2 $y2] xa ya xb yb
+    box [um $xa] [um $ya] [um $xb] [um $yb]
+    paint $type
 }
 
 proc row::place {offset flip} {
