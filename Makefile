@@ -1,5 +1,8 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(shell tclsh layout/cells.tcl signoff/primitives.toml)
+ifeq ($(strip $(CELLS)),)
+$(error no cell list could be read from signoff/primitives.toml)
+endif
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)

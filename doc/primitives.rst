@@ -196,6 +196,13 @@ averaged over the fingers of each side.
      - 430 uV
      - 430 uV
 
+Magic places each device terminal at one point of its strip, so the figures
+compare the two sides rather than give the drop along a finger. One figure was
+worked out from the extracted resistors as a check of the script. Each source
+strip of the single-row pair carries 12.5 uA through 60.4 ohm to the port and
+6.25 uA a finger through 7.14 ohm to the terminal, which gives 755 + 45 =
+800 uV.
+
 The source paths are equal. The drain paths of the single-row pair are not,
 and a pair whose drains matter should have four fingers per side or more.
 
