@@ -160,12 +160,14 @@ and no finding concerns either of them.
 Second review of the plan
 -------------------------
 
-The four cases below were found by reading the design, and none of them was
-simulated. Each row gives the rule that the design now carries.
+The four cases below were found by reading the design, without simulation.
+Each row gives the rule that the design now carries, and the status says what
+the shortest run that could be made here showed. The study decks are run with
+``tclsh bench/study/run.tcl DECK KEY=VALUE ...``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 45 40 10
+   :widths: 5 33 27 35
 
    * - ID
      - Case
@@ -184,7 +186,14 @@ simulated. Each row gives the rule that the design now carries.
        average and peak current of the limiter and for the wake-up charge.
        Their current and headroom are part of the budgets. The limiter bench
        loads them with the pulsed current of the limiter.
-     - open (limiter not built), listed in signoff/pending
+     - The case holds. ``bench/study/vref_wake.sp`` (D1 and its replica at
+       W/L 100/0.5, 1 pF, a 0.5 uA sink, out_i stepped from vdd to 0.425 V)
+       starts VREF_L from 0.85 V at ss cold (1.04 V at tt), where D1 left it
+       in sleep, and needs 1.67 us (1.92 us at tt) to come within 10 mV of
+       its final 0.089 V (0.175 V at tt). The charge alone, 1 pF x 0.76 V at
+       0.5 uA, takes 1.52 us at ss cold. That is over the 1 us start-up limit
+       before the limiter draws any current. Open (limiter not built),
+       listed in signoff/pending.
    * - C2
      - The VCM window was worked out for a plain input pair. A linearized
        pair at the top of the sweep carries 87 uA (a 25 uA tail at 20 MHz
@@ -198,7 +207,14 @@ simulated. Each row gives the rule that the design now carries.
        top-of-sweep current and source swing. A window of at least +-25 mV
        at ss cold is a condition of the choice, which is made before VCM and
        the limiter are designed.
-     - open (transconductor not built), listed in signoff/pending
+     - The case holds, with a smaller shortfall. ``bench/study/vcm_window.sp``
+       (pfet_01v8_lvt, 80 um at L = 0.35 um, n-well at the source, ss,
+       -40 C) gives Vsg = 0.554 V at 31 uA and 0.574 V at 44 uA. The upper
+       bound is then 1.14 - 0.075 - 0.574 - 0.058 = 0.433 V for the
+       linearized pair, against 1.14 - 0.075 - 0.554 - 0.045 = 0.466 V for
+       the plain one. The window of 0.40 to 0.433 V holds the nominal
+       0.425 V but not +25 mV. Open (transconductor not built), listed in
+       signoff/pending.
    * - C3
      - Start-up can pass while the frequency is still settling. A slow PMOS
        bias line that leaves the tail current 10 % low at 0.9 us keeps the
@@ -218,13 +234,14 @@ simulated. Each row gives the rule that the design now carries.
        lies more than 1 % from 20 MHz.
      - The case holds for ngspice run on its own. In
        ``bench/study/reset_mismatch.sp`` (ngspice-45, tt_mm, the extracted
-       ``diffpair_pfet_w4_l0p35_f4``) the drain imbalance was 1.780 uA after
-       ``setseed 11`` and ``reset``, 1.780 uA again after the same two
-       commands, and 0.238 uA after a further ``reset`` without ``setseed``.
+       ``diffpair_pfet_w4_l0p35_f4``) the drain imbalance was 1.563 uA after
+       ``setseed 11`` and ``reset``, 1.563 uA again after the same two
+       commands, and -0.328 uA after a further ``reset`` without ``setseed``.
        Under signoff, which runs every bench of this project, one run is one
        sample. ``bench/study/reset_mismatch_signoff.sp``, run with
        ``signoff sim --samples 300`` from a scratch copy with a temporary
        ``[[bench]]`` entry, printed the same imbalance before and after
-       ``reset`` and ``alterparam`` in all 300 samples. The fixed circuit is
-       therefore already handled by signoff. The frequency check in the final
-       run is open (run20 bench not built), listed in signoff/pending.
+       ``reset`` and ``alterparam`` in each of the 300 samples. The fixed
+       circuit is therefore already handled by signoff. The frequency check
+       in the final run is open (run20 bench not built), listed in
+       signoff/pending.
