@@ -50,9 +50,9 @@ in um with ``p`` for the decimal point.
      - ``pfet`` (sky130_fd_pr__pfet_01v8_lvt) or ``nfet``
        (sky130_fd_pr__nfet_01v8_lvt)
    * - W
-     - width of one finger, at least 0.42 um, on the 0.005 um grid
+     - width of one finger, 0.42 to 4 um, on the 0.005 um grid
    * - L
-     - at least 0.35 um for pfet and 0.15 um for nfet
+     - 0.35 um (pfet) or 0.15 um (nfet) to 20 um
    * - F
      - fingers per side, 2 or a multiple of 4
 
@@ -159,7 +159,8 @@ Construction
        and its outer strip are tied to the end strip of the row, so all its
        terminals but the body are one net and it carries no current
    * - Tap
-     - one strip under the lowest track, across the whole cell
+     - one strip under the lowest track, across the whole cell, within 15 um
+       of every diffusion of the cell (LU.2, LU.3) for fingers up to 4 um
    * - n-well
      - one rectangle over the rows and the tap of a pfet cell, 0.18 um beyond
        both
@@ -221,8 +222,13 @@ stops them with one of these messages and no file.
      - ``L = 0.345 um is below 0.35 um, the shortest pfet_01v8_lvt``
    * - W under 0.42 um
      - ``W = 0.415 um is below 0.42 um, the narrowest ...``
+   * - W over 4 um
+     - ``W = 4.005 um is above 4 um, the widest finger that stays within
+       15 um of the cell's tap (LU.3)``
+   * - L over 20 um
+     - ``L = 20.005 um is above 20 um, the longest drawn here``
    * - size off the 5 nm grid
-     - ``W = 4.0012 um is not on the 0.005 um grid``
+     - ``W = 3.0012 um is not on the 0.005 um grid``
    * - unknown device
      - ``unknown device type 'qfet' (pfet or nfet, the 01v8_lvt devices)``
    * - pair fingers

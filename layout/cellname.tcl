@@ -8,6 +8,10 @@ namespace eval cellname {
     # smallest L and W (um) that the kit's models cover
     variable lmin {pfet 0.35 nfet 0.15}
     variable wmin {pfet 0.42 nfet 0.42}
+
+    # widest finger whose two-row diffusion stays within 15 um of the one tap
+    # under the cell (LU.3); wider devices take more fingers
+    variable wmax 4
 }
 
 proc cellname::um {text} {
@@ -35,6 +39,7 @@ proc cellname::check_device {device w l} {
     variable devices
     variable lmin
     variable wmin
+    variable wmax
     if {![dict exists $devices $device]} {
         error "unknown device type '$device' (pfet or nfet, the 01v8_lvt devices)"
     }
@@ -44,8 +49,11 @@ proc cellname::check_device {device w l} {
     if {$w < [dict get $wmin $device]} {
         error "W = $w um is below [dict get $wmin $device] um, the narrowest [dict get $devices $device] with a model"
     }
-    if {$l > 20 || $w > 100} {
-        error "W = $w um, L = $l um is outside the range drawn here (W up to 100 um, L up to 20 um)"
+    if {$w > $wmax} {
+        error "W = $w um is above $wmax um, the widest finger that stays within 15 um of the cell's tap (LU.3)"
+    }
+    if {$l > 20} {
+        error "L = $l um is above 20 um, the longest drawn here"
     }
     nm $w W
     nm $l L

@@ -13,13 +13,13 @@ namespace eval diffpair {
     variable strap_gap 140
     variable strap_w 260
 
-    # source track of the second row on the first row's (track 1100 to 1420)
-    variable row_offset -2520
 }
 
 proc diffpair::plan {params} {
     variable ports
-    variable row_offset
+
+    # the second row, flipped, puts its source track on the first row's
+    set row_offset [expr {-(2 * $row::track_at + $row::track_h)}]
     set fingers [dict get $params fingers]
     set w [cellname::nm [dict get $params w] W]
     set l [cellname::nm [dict get $params l] L]

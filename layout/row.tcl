@@ -14,9 +14,9 @@ namespace eval row {
 
     # distances from the diffusion edge outward
     variable bar_at 340
-    variable bar_h 270
-    variable dummy_at 730
-    variable track_at 1100
+    variable bar_h 330
+    variable dummy_at 880
+    variable track_at 1200
     variable track_h 320
     variable track_gap 200
 
@@ -165,7 +165,9 @@ proc row::draw {row} {
         paint_box via1 $x1 [side_y $w $side [expr {$bottom + 30}]] $x2 [side_y $w $side [expr {$top - 30}]]
     }
 
-    # dummies: gate and outer strip tied to the end strip, pad beyond the bars
+    # dummies: gate and outer strip tied to the end strip, pad beyond the bars;
+    # the metal between the two strips is filled out to the track, because two
+    # rows sharing a track would otherwise close a small hole in metal1 (m1.7)
     foreach {j inner outer} [list 0 1 0 [expr {$count - 1}] [expr {$count - 1}] $count] {
         set net [lindex $strips $inner]
         set side [strip_side $net]
@@ -182,9 +184,10 @@ proc row::draw {row} {
         paint_box mcon [expr {$centre - 85}] $pad_y1 [expr {$centre + 85}] $pad_y2
         set left [expr {min($inner, $outer)}]
         set right [expr {max($inner, $outer)}]
+        set k [lsearch -exact [dict get $tracks $side] $net]
+        set top [expr {$track_at + $k * ($track_h + $track_gap) + $track_h}]
         paint_box m1 [expr {[lindex $strip_x $left] + $m1_in}] [side_y $w $side [expr {$dummy_at - 60}]] \
-            [expr {[lindex $strip_x $right] + [lindex $widths $right] - $m1_in}] \
-            [side_y $w $side [expr {$dummy_at + $cut + 60}]]
+            [expr {[lindex $strip_x $right] + [lindex $widths $right] - $m1_in}] [side_y $w $side $top]
     }
 
     # poly bars with a contact over every gate, and a local-interconnect bus
@@ -204,12 +207,19 @@ proc row::draw {row} {
             set last [expr {$x + $l}]
             paint_box poly $x [side_y $w $side 0] [expr {$x + $l}] [side_y $w $side $bar_at]
             set centre [expr {$x + $l / 2}]
-            paint_box pc [expr {$centre - 85}] [side_y $w $side [expr {$bar_at + 50}]] \
-                [expr {$centre + 85}] [side_y $w $side [expr {$bar_at + 50 + $cut}]]
+            paint_box pc [expr {$centre - 85}] [side_y $w $side [expr {$bar_at + 80}]] \
+                [expr {$centre + 85}] [side_y $w $side [expr {$bar_at + 80 + $cut}]]
         }
-        paint_box poly $first [side_y $w $side $bar_at] $last [side_y $w $side [expr {$bar_at + $bar_h}]]
-        set y1 [side_y $w $side [expr {$bar_at + 50}]]
-        set y2 [side_y $w $side [expr {$bar_at + 50 + $cut}]]
+
+        # short gates: the bar and the bus reach past the end contacts
+        set first_centre [expr {$first + $l / 2}]
+        set last_centre [expr {$last - $l / 2}]
+        paint_box poly [expr {min($first, $first_centre - 135)}] [side_y $w $side $bar_at] \
+            [expr {max($last, $last_centre + 135)}] [side_y $w $side [expr {$bar_at + $bar_h}]]
+        set y1 [side_y $w $side [expr {$bar_at + 80}]]
+        set y2 [side_y $w $side [expr {$bar_at + 80 + $cut}]]
+        set first [expr {$first_centre - 165}]
+        set last [expr {$last_centre + 165}]
         paint_box li $first $y1 $last $y2
         dict set buses $side [global_box $first $y1 $last $y2]
     }

@@ -102,9 +102,11 @@ set bad_names {
     diffpair_pfet_w4_l0p345_f2    {L = 0.345 um is below 0.35}
     diffpair_nfet_w4_l0p145_f2    {L = 0.145 um is below 0.15}
     diffpair_pfet_w0p415_l0p35_f2 {W = 0.415 um is below 0.42}
+    diffpair_pfet_w4p005_l0p35_f4 {W = 4.005 um is above 4 um}
+    mirror_nfet_w2_l20p005_u2_r1x1 {L = 20.005 um is above 20 um}
     diffpair_qfet_w4_l0p35_f2     {unknown device type 'qfet'}
     diffpair_pfet_w4_l0p35_f3     {3 fingers per side cannot be common-centroid}
-    diffpair_pfet_w4p0012_l0p35_f2 {not on the 0.005 um grid}
+    diffpair_pfet_w3p0012_l0p35_f2 {not on the 0.005 um grid}
     diffpair_pfet_w4_l0p35        {not a primitive's cell name}
     mirror_nfet_w2_l0p5_u2_r0x4   {ratio 0:4 has a side of 0 units}
     mirror_nfet_w2_l0p5_u2_r3x0   {ratio 3:0 has a side of 0 units}
@@ -135,7 +137,8 @@ test layout_rejects_bad_parameters {
 }
 
 test limits_themselves_accepted {
-    foreach name {diffpair_pfet_w0p42_l0p35_f2 diffpair_nfet_w0p42_l0p15_f4 mirror_nfet_w0p42_l0p15_u1_r2x4} {
+    foreach name {diffpair_pfet_w0p42_l0p35_f2 diffpair_nfet_w0p42_l0p15_f4 mirror_nfet_w0p42_l0p15_u1_r2x4 \
+            diffpair_pfet_w4_l20_f8 mirror_nfet_w2_l20_u2_r1x1} {
         set out [file join $::work $name.spice]
         lassign [run tclsh layout/write_netlist.tcl $name $out] status output
         check {$status == 0} "$name: rejected ($output)"
