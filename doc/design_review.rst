@@ -234,9 +234,9 @@ the shortest run that could be made here showed. The study decks are run with
        lies more than 1 % from 20 MHz.
      - The case holds for ngspice run on its own. In
        ``bench/study/reset_mismatch.sp`` (ngspice-45, tt_mm, the extracted
-       ``diffpair_pfet_w4_l0p35_f4``) the drain imbalance was 1.563 uA after
-       ``setseed 11`` and ``reset``, 1.563 uA again after the same two
-       commands, and -0.328 uA after a further ``reset`` without ``setseed``.
+       ``diffpair_pfet_w4_l0p35_f4``) the drain imbalance was 0.285 uA after
+       ``setseed 11`` and ``reset``, 0.285 uA again after the same two
+       commands, and -0.354 uA after a further ``reset`` without ``setseed``.
        Under signoff, which runs every bench of this project, one run is one
        sample. ``bench/study/reset_mismatch_signoff.sp``, run with
        ``signoff sim --samples 300`` from a scratch copy with a temporary

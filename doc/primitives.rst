@@ -187,22 +187,22 @@ averaged over the fingers of each side.
      - Source A
      - Source B
    * - diffpair_pfet_w4_l0p35_f2
-     - 333 uV
-     - 508 uV
-     - 800 uV
-     - 800 uV
+     - 332 uV
+     - 509 uV
+     - 801 uV
+     - 801 uV
    * - diffpair_pfet_w4_l0p35_f4
      - 268 uV
-     - 264 uV
+     - 265 uV
      - 430 uV
      - 430 uV
 
 Magic places each device terminal at one point of its strip, so the figures
 compare the two sides rather than give the drop along a finger. One figure was
 worked out from the extracted resistors as a check of the script. Each source
-strip of the single-row pair carries 12.5 uA through 60.4 ohm to the port and
-6.25 uA a finger through 7.14 ohm to the terminal, which gives 755 + 45 =
-800 uV.
+strip of the single-row pair carries 12.5 uA through 60.5 ohm to the port and
+6.25 uA a finger through 7.14 ohm to the terminal, which gives 756 + 45 =
+801 uV.
 
 The source paths are equal. The drain paths of the single-row pair are not,
 and a pair whose drains matter should have four fingers per side or more.
@@ -273,7 +273,7 @@ diode side and holds the output at the voltage of the input.
    * - pair_offset_sigma
      - diffpair_pfet_w4_l0p35_f4
      - stretch
-     - 5.15 mV
+     - 5.70 mV
      - tt, 30 samples
    * - mirror_ratio_sigma
      - mirror_pfet_w2_l0p5_u2_r1x1
