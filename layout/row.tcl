@@ -90,6 +90,19 @@ proc row::geometry {row} {
         gate_x $gate_x length $x]
 }
 
+# distance of the k-th track from the diffusion edge
+proc row::track_bottom {k} {
+    variable track_at
+    variable track_h
+    variable track_gap
+    return [expr {$track_at + $k * ($track_h + $track_gap)}]
+}
+
+# centre of a gate, on the 5 nm grid
+proc row::middle {x l} {
+    return [expr {$x + 5 * ($l / 10)}]
+}
+
 proc row::types {device} {
     if {$device eq "pfet"} {
         return {diff pdiff contact pdc gate pfetlvt}
@@ -113,7 +126,6 @@ proc row::draw {row} {
     variable bar_at
     variable bar_h
     variable dummy_at
-    variable track_at
     variable track_h
     variable track_gap
 
@@ -152,8 +164,7 @@ proc row::draw {row} {
         }
 
         set side [strip_side $net]
-        set k [lsearch -exact [dict get $tracks $side] $net]
-        set bottom [expr {$track_at + $k * ($track_h + $track_gap)}]
+        set bottom [track_bottom [lsearch -exact [dict get $tracks $side] $net]]
         set top [expr {$bottom + $track_h}]
         set x1 [expr {$left + $m1_in}]
         set x2 [expr {$right - $m1_in}]
@@ -172,7 +183,7 @@ proc row::draw {row} {
         set net [lindex $strips $inner]
         set side [strip_side $net]
         set x [lindex $gate_x $j]
-        set centre [expr {$x + $l / 2}]
+        set centre [middle $x $l]
         set half [expr {max($l, 330) / 2}]
         paint_box poly $x [side_y $w $side 0] [expr {$x + $l}] [side_y $w $side [expr {$dummy_at - 50}]]
         paint_box poly [expr {$centre - $half}] [side_y $w $side [expr {$dummy_at - 50}]] \
@@ -184,8 +195,7 @@ proc row::draw {row} {
         paint_box mcon [expr {$centre - 85}] $pad_y1 [expr {$centre + 85}] $pad_y2
         set left [expr {min($inner, $outer)}]
         set right [expr {max($inner, $outer)}]
-        set k [lsearch -exact [dict get $tracks $side] $net]
-        set top [expr {$track_at + $k * ($track_h + $track_gap) + $track_h}]
+        set top [expr {[track_bottom [lsearch -exact [dict get $tracks $side] $net]] + $track_h}]
         paint_box m1 [expr {[lindex $strip_x $left] + $m1_in}] [side_y $w $side [expr {$dummy_at - 60}]] \
             [expr {[lindex $strip_x $right] + [lindex $widths $right] - $m1_in}] [side_y $w $side $top]
     }
@@ -206,14 +216,14 @@ proc row::draw {row} {
             }
             set last [expr {$x + $l}]
             paint_box poly $x [side_y $w $side 0] [expr {$x + $l}] [side_y $w $side $bar_at]
-            set centre [expr {$x + $l / 2}]
+            set centre [middle $x $l]
             paint_box pc [expr {$centre - 85}] [side_y $w $side [expr {$bar_at + 80}]] \
                 [expr {$centre + 85}] [side_y $w $side [expr {$bar_at + 80 + $cut}]]
         }
 
         # short gates: the bar and the bus reach past the end contacts
-        set first_centre [expr {$first + $l / 2}]
-        set last_centre [expr {$last - $l / 2}]
+        set first_centre [middle $first $l]
+        set last_centre [middle [expr {$last - $l}] $l]
         paint_box poly [expr {min($first, $first_centre - 135)}] [side_y $w $side $bar_at] \
             [expr {max($last, $last_centre + 135)}] [side_y $w $side [expr {$bar_at + $bar_h}]]
         set y1 [side_y $w $side [expr {$bar_at + 80}]]
@@ -229,7 +239,7 @@ proc row::draw {row} {
     foreach side {drain source} {
         set k 0
         foreach net [dict get $tracks $side] {
-            set bottom [expr {$track_at + $k * ($track_h + $track_gap)}]
+            set bottom [track_bottom $k]
             set y1 [side_y $w $side $bottom]
             set y2 [side_y $w $side [expr {$bottom + $track_h}]]
             paint_box m2 0 $y1 $length $y2
