@@ -12,19 +12,18 @@ namespace eval diffpair {
     variable pad_gap 150
     variable strap_gap 140
     variable strap_w 260
-
 }
 
 proc diffpair::plan {params} {
     variable ports
-
-    # the second row, flipped, puts its source track on the first row's
-    set row_offset [expr {-(2 * $row::track_at + $row::track_h)}]
     set fingers [dict get $params fingers]
     set w [cellname::nm [dict get $params w] W]
     set l [cellname::nm [dict get $params l] L]
-    # the second row takes the drain tracks in the other order, so that both
-    # sides have one near and one far track and equal straps
+
+    # the second row, flipped, puts its source track on the first row's, and
+    # takes the drain tracks in the other order, so that both sides have one
+    # near and one far track and straps of equal length
+    set row_offset [expr {-(2 * $row::track_at + $row::track_h)}]
     set tracks {drain {DA DB} source S}
     set swapped {drain {DB DA} source S}
 
