@@ -2,6 +2,7 @@
 set handle [open [lindex $argv 0]]
 set text [read $handle]
 close $handle
+regsub -all -line {#.*$} $text "" text
 if {![regexp {\ncells\s*=\s*\[([^\]]*)\]} $text -> body]} {
     puts stderr "[lindex $argv 0]: no cells = \[...\] list"
     exit 1

@@ -260,6 +260,12 @@ test pair_rows_abba_over_baab {
 
 # the list of cells
 
+test cell_list_skips_comments {
+    lassign [run tclsh layout/cells.tcl tests/cases/commented_cells.toml] status output
+    check {$status == 0} "commented_cells.toml: $output"
+    check {[split $output \n] eq {diffpair_pfet_w1_l1_f2 mirror_nfet_w2_l2_u2_r1x1}} "listed '$output'"
+}
+
 test cell_list_refuses_bad_input {
     foreach case {garbled_config.toml empty_cells.toml no_such_config.toml} {
         lassign [run tclsh layout/cells.tcl tests/cases/$case] status output
