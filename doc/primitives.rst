@@ -224,7 +224,7 @@ stops them with one of these messages and no file.
      - ``W = 0.415 um is below 0.42 um, the narrowest ...``
    * - W over 4 um
      - ``W = 4.005 um is above 4 um, the widest finger that stays within
-       15 um of the cell's tap (LU.3)``
+       15 um of the cell's tap (LU.2, LU.3)``
    * - L over 20 um
      - ``L = 20.005 um is above 20 um, the longest drawn here``
    * - size off the 5 nm grid

@@ -10,7 +10,7 @@ namespace eval cellname {
     variable wmin {pfet 0.42 nfet 0.42}
 
     # widest finger whose two-row diffusion stays within 15 um of the one tap
-    # under the cell (LU.3); wider devices take more fingers
+    # under the cell (LU.2, LU.3); wider devices take more fingers
     variable wmax 4
 }
 
@@ -50,7 +50,7 @@ proc cellname::check_device {device w l} {
         error "W = $w um is below [dict get $wmin $device] um, the narrowest [dict get $devices $device] with a model"
     }
     if {$w > $wmax} {
-        error "W = $w um is above $wmax um, the widest finger that stays within 15 um of the cell's tap (LU.3)"
+        error "W = $w um is above $wmax um, the widest finger that stays within 15 um of the cell's tap (LU.2, LU.3)"
     }
     if {$l > 20} {
         error "L = $l um is above 20 um, the longest drawn here"

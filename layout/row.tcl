@@ -9,6 +9,9 @@ namespace eval row {
     variable cut 170
     variable cut_in 60
 
+    # two contact columns in one strip, mcon 190 nm apart
+    variable column_pitch 360
+
     # metal1 over a strip, 260 nm wide for one column, enough to enclose a via1
     variable m1_in 15
 
@@ -59,11 +62,11 @@ proc row::side_y {w side d} {
 }
 
 # x of every strip and gate; in a row that starts on a drain strip the
-# interior drain strips serve two fingers and get a contact column for each
-# (mcon 190 nm apart),
+# interior drain strips serve two fingers and get a contact column for each,
 # so that every finger of both sides has one column of its own
 proc row::geometry {row} {
     variable strip
+    variable column_pitch
     set l [dict get $row l]
     set gates [dict get $row gates]
     set nets [arrange::strips [dict get $row start] $gates]
@@ -71,23 +74,20 @@ proc row::geometry {row} {
     set x 0
     set strip_x {}
     set widths {}
-    set columns {}
     set gate_x {}
     for {set i 0} {$i <= $count} {incr i} {
         set double [expr {[dict get $row start] eq "D" && [string match D* [lindex $nets $i]] \
             && $i > 1 && $i < $count - 1}]
-        set width [expr {$double ? 2 * $strip + 70 : $strip}]
+        set width [expr {$double ? $strip + $column_pitch : $strip}]
         lappend strip_x $x
         lappend widths $width
-        lappend columns [expr {$double ? 2 : 1}]
         incr x $width
         if {$i < $count} {
             lappend gate_x $x
             incr x $l
         }
     }
-    return [dict create nets $nets strip_x $strip_x width $widths columns $columns \
-        gate_x $gate_x length $x]
+    return [dict create nets $nets strip_x $strip_x width $widths gate_x $gate_x length $x]
 }
 
 # distance of the k-th track from the diffusion edge
@@ -122,6 +122,7 @@ proc row::draw {row} {
     variable strip
     variable cut
     variable cut_in
+    variable column_pitch
     variable m1_in
     variable bar_at
     variable bar_h
@@ -157,7 +158,7 @@ proc row::draw {row} {
         set net [lindex $strips $i]
         set left [lindex $strip_x $i]
         set right [expr {$left + [lindex $widths $i]}]
-        for {set x [expr {$left + $cut_in}]} {$x + $cut + $cut_in <= $right} {incr x [expr {$strip + 70}]} {
+        for {set x [expr {$left + $cut_in}]} {$x + $cut + $cut_in <= $right} {incr x $column_pitch} {
             paint_box [dict get $types contact] $x $cut_in [expr {$x + $cut}] [expr {$w - $cut_in}]
             paint_box li $x -20 [expr {$x + $cut}] [expr {$w + 20}]
             paint_box mcon $x $cut_in [expr {$x + $cut}] [expr {$w - $cut_in}]
