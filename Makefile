@@ -9,9 +9,14 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := primitives ota qosc
 
-.PHONY: all gds netlist check test signoff clean
+PARAMS ?= sizing/params.tcl
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := ota ota_bias
+SCHEMATIC_NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-all: gds netlist
+.PHONY: all gds netlist schematic check test signoff clean
+
+all: gds netlist schematic
 
 gds: $(GDS)
 
@@ -26,6 +31,36 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 build/netlist/%.spice: $(LAYOUT_SOURCES)
 	@mkdir -p build/netlist
 	tclsh layout/write_netlist.tcl $* $@
+
+schematic: $(SCHEMATIC_NETLISTS)
+
+# rewritten only when PARAMS names another file, so the netlists follow that change too
+build/xschem/params_path: FORCE
+	@test -f "$(PARAMS)" || { echo "no params file $(PARAMS): run the sizing or give PARAMS=file" >&2; exit 1; }
+	@mkdir -p build/xschem
+	@echo "$(abspath $(PARAMS))" | cmp -s - $@ || echo "$(abspath $(PARAMS))" >$@
+
+FORCE:
+
+# xschem exits 0 when a size cannot be read and writes "?" or the tcleval text in its place;
+# top_is_subckt makes the top level a .subckt in the symbol's pin order
+SCHEMATIC_RUN = build/xschem/$*
+$(SCHEMATIC_NETLISTS): build/netlist/%.spice: design/%.sch design/%.sym build/xschem/params_path $(PARAMS)
+	@mkdir -p $(SCHEMATIC_RUN) build/netlist build/log $(HOME)/.xschem
+	@xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set bespice_listen_port {}; set top_is_subckt 1; if {[catch {source $(abspath $(PARAMS))} problem]} {puts stderr "$(PARAMS): $$problem"; exit 1}' \
+		-o $(SCHEMATIC_RUN) -N $*.spice design/$*.sch >build/log/$*.xschem.log 2>&1 \
+		|| { tail -n 5 build/log/$*.xschem.log >&2; echo "$*: xschem failed" >&2; exit 1; }
+	@sed -n '/^\.subckt /,/^\.ends/p' $(SCHEMATIC_RUN)/$*.spice >$(SCHEMATIC_RUN)/subckt.spice
+	@test "$$(grep -c '^\.subckt ' $(SCHEMATIC_RUN)/subckt.spice)" = 1 || { echo "$*: not one .subckt in $(SCHEMATIC_RUN)/$*.spice" >&2; exit 1; }
+	@pins="$$(sed -n 's/^B 5 .*{name=\([^ }]*\).*/\1/p' design/$*.sym | tr '\n' ' ')"; \
+	ports="$$(sed -n 's/^\.subckt $* //p' $(SCHEMATIC_RUN)/subckt.spice) "; \
+	test "$$ports" = "$$pins" || { echo "$*: ports '$$ports' differ from symbol pins '$$pins'" >&2; exit 1; }
+	@! grep -nE 'tcleval|=\?|(^| )(W|L|nf)=([^0-9.]|$$)' $(SCHEMATIC_RUN)/subckt.spice >&2 || { echo "$*: size not read from $(PARAMS)" >&2; exit 1; }
+	@test "$$(grep -c '^X' $(SCHEMATIC_RUN)/subckt.spice)" = "$$(grep -c '^C {sky130_fd_pr/' design/$*.sch)" \
+		|| { echo "$*: device count differs from design/$*.sch" >&2; exit 1; }
+	@cp $(SCHEMATIC_RUN)/subckt.spice $@
+	@echo "netlisted $* with $(PARAMS)"
 
 check: all
 	$(MAKE) test

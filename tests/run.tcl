@@ -323,6 +323,78 @@ test mirror_bench_without_cell_prints_nothing {
     check {![dict exists $found ratio_error_pct]} "a run with no cell printed ratio_error_pct"
 }
 
+# single devices at a corner
+
+proc corner_figures {deck corner} {
+    lassign [run tclsh bench/run.tcl $deck $corner] status output
+    spit [file join $::work [file rootname [file tail $deck]].$corner.out] $output
+    check {$status == 0} "$deck at $corner failed: [lindex [split $output \n] end]"
+    return [figures $output]
+}
+
+# a band is a factor either way (x), an absolute one (+-) or a relative one (%)
+proc in_band {value expected band} {
+    switch -regexp -matchvar match -- $band {
+        {^x(.+)$} {
+            set factor [lindex $match 1]
+            return [expr {$value >= $expected / $factor && $value <= $expected * $factor}]
+        }
+        {^\+-(.+)$} {
+            return [near $value $expected [lindex $match 1]]
+        }
+        {^(.+)%$} {
+            return [near $value $expected [expr {abs($expected) * [lindex $match 1] / 100.0}]]
+        }
+    }
+    error "unknown band '$band'"
+}
+
+# corner, figure, the architecture's value, band
+# ff_hot has low passives: its MiM density is held to the nominal 2.0 fF/um2
+set architecture_figures {
+    ff_hot  leak_pfet_l0p35_na_per_um 280  x1.6
+    ff_hot  leak_pfet_l0p5_na_per_um  47   x1.6
+    ff_hot  leak_pfet_l1_na_per_um    4.6  x1.6
+    ff_hot  leak_nfet_l0p35_na_per_um 0.03 x1.6
+    ff_hot  mim_density_ff_per_um2    2.0  15%
+    ss_cold vsg_pfet_w80_l0p35_i31u_v 0.57 +-0.04
+    ss_cold mim_density_ff_per_um2    2.23 15%
+}
+
+test device_figures_match_architecture {
+    foreach corner {ff_hot ss_cold} {
+        set found($corner) [corner_figures bench/devices.sp $corner]
+    }
+    set misses {}
+    foreach {corner name expected band} $::architecture_figures {
+        if {![dict exists $found($corner) $name]} {
+            lappend misses "$name missing at $corner"
+            continue
+        }
+        set value [dict get $found($corner) $name]
+        if {![in_band $value $expected $band]} {
+            lappend misses "$name = $value at $corner, the design plan's figure is $expected ($band)"
+        }
+    }
+    check {[llength $misses] == 0} [join $misses "; "]
+}
+
+test device_runner_refuses_bad_input {
+    foreach {arguments message} {
+        {bench/devices.sp nocorner}            {no corner named 'nocorner'}
+        {tests/cases/no_such_deck.sp tt}       {no such deck}
+        {bench/devices.sp tt itail25u}         {is not NAME=VALUE}
+        {bench/devices.sp tt =25u}             {is not NAME=VALUE}
+        {bench/devices.sp tt itail=}           {is not NAME=VALUE}
+        {bench/devices.sp tt itail=25u=1}      {is not NAME=VALUE}
+        {tests/cases/broken_deck.sp tt}        {ngspice exited with status}
+    } {
+        lassign [run tclsh bench/run.tcl {*}$arguments] status output
+        check {$status != 0} "bench/run.tcl $arguments exited 0"
+        check {[string first $message $output] >= 0} "bench/run.tcl $arguments: expected '$message', got '[lindex [split $output \n] end]'"
+    }
+}
+
 # the open items
 
 proc pending_problems {path} {
