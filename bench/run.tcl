@@ -1,4 +1,4 @@
-# tclsh bench/run.tcl DECK CORNER [NAME=VALUE ...]
+# tclsh bench/run.tcl DECK CORNER [NAME=VALUE ...] [CELLS.spice ...]
 # runs a plain ngspice deck at a corner of signoff/corners.toml, with the sign-off
 # tool's model header, in build/bench/DECK/CORNER[_NAME_VALUE...] and prints what it printed
 
@@ -18,7 +18,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set corners_path [file join $root signoff corners.toml]
 
 if {[llength $argv] < 2} {
-    stop "usage: tclsh bench/run.tcl DECK CORNER \[NAME=VALUE ...\]"
+    stop "usage: tclsh bench/run.tcl DECK CORNER \[NAME=VALUE ...\] \[CELLS.spice ...\]"
 }
 lassign $argv deck corner
 set deck [file normalize $deck]
@@ -34,7 +34,15 @@ if {![info exists ::env(PDK_ROOT)]} {
 
 # parameters
 set params {}
+set cell_files {}
 foreach pair [lrange $argv 2 end] {
+    if {[string match *.spice $pair]} {
+        if {![file isfile $pair]} {
+            stop "$pair: no such cell netlist"
+        }
+        lappend cell_files [file normalize $pair]
+        continue
+    }
     if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=([-+.A-Za-z0-9_]+)$} $pair -> name value]} {
         stop "'$pair' is not NAME=VALUE"
     }
@@ -138,9 +146,15 @@ lappend header ".temp $temp" ".param vdd=$vdd"
 foreach {name value} $params {
     lappend header ".param $name=$value"
 }
+foreach path $cell_files {
+    lappend header ".include $path"
+}
+
+# $ROOT as the sign-off tool fills it
+set deck_text [string map [list {$ROOT} $root] [slurp $deck]]
 
 # the deck's title stays the first line
-set lines [split [slurp $deck] \n]
+set lines [split $deck_text \n]
 set text [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
 
 # run folder

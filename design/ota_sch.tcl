@@ -188,15 +188,19 @@ stack 500 -170 -30 vbn
 drop 500 30 100 vss
 
 device PC pfet 720 -200 vbp vdd bpc
-device CN nfet 720 0 vcn vss bcn
+device CN nfet 720 -40 vcn vss bcn
+device CM nfet 720 50 vcn vss bcm
 drop 740 -300 -230 vdd
-stack 740 -170 -30 vcn
-drop 740 30 100 vss
+stack 740 -170 -70 vcn
+stack 740 -10 20 zn
+drop 740 80 100 vss
 
-device CP pfet 960 -200 vcp vdd bcp
+device CR pfet 960 -200 vcp vdd bcr
+device CP pfet 960 -100 vcp vdd bcp
 device NC nfet 960 0 ibias vss bnc
 drop 980 -300 -230 vdd
-stack 980 -170 -30 vcp
+stack 980 -170 -130 zp
+stack 980 -70 -30 vcp
 drop 980 30 100 vss
 finish ota_bias.sch
 

@@ -14,17 +14,17 @@ namespace eval ota {
     variable tail_w 160.000
     variable tail_l 1.000
     variable tail_nf 40
-    variable sink_w 32.000
+    variable sink_w 16.000
     variable sink_l 1.000
-    variable sink_nf 8
-    variable ncas_w 29.760
+    variable sink_nf 4
+    variable ncas_w 14.880
     variable ncas_l 0.350
-    variable ncas_nf 8
+    variable ncas_nf 4
     variable mirror_w 14.880
-    variable mirror_l 0.500
+    variable mirror_l 0.350
     variable mirror_nf 4
     variable pcas_w 14.880
-    variable pcas_l 0.500
+    variable pcas_l 0.350
     variable pcas_nf 4
     variable bin_w 4.000
     variable bin_l 1.000
@@ -38,13 +38,19 @@ namespace eval ota {
     variable bpc_w 40.000
     variable bpc_l 1.000
     variable bpc_nf 10
-    variable bn_w 8.000
+    variable bn_w 4.000
     variable bn_l 1.000
-    variable bn_nf 2
-    variable bcn_w 0.420
-    variable bcn_l 0.315
-    variable bcn_nf 1
-    variable bcp_w 0.420
-    variable bcp_l 0.450
+    variable bn_nf 1
+    variable bcp_w 3.720
+    variable bcp_l 0.350
     variable bcp_nf 1
+    variable bcr_w 0.930
+    variable bcr_l 0.350
+    variable bcr_nf 1
+    variable bcn_w 3.720
+    variable bcn_l 0.350
+    variable bcn_nf 1
+    variable bcm_w 0.500
+    variable bcm_l 1.000
+    variable bcm_nf 1
 }

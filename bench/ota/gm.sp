@@ -13,80 +13,50 @@ Vin inp cm dc 0 ac 1
 Vout out cm 0
 Xdut vdd 0 inp cm out vbp vcp vcn vbn ota
 
-* parameters read back in the control block
+* parameters read back in the control blocks
 Vfosc fosc_node 0 {fosc}
 Vcint cint_node 0 {cint*1e12}
 
 .control
 set num_threads=1
-
-* scalars live in variables, because each analysis makes a new current plot
-op
-let value = 2 * pi * v(fosc_node) * 1e6 * v(cint_node) * 1e-12
-set target = $&value
-let value = v(fosc_node)
-set fosc_mhz = $&value
-
-* bias search: gm rises with ibias, bisection in log ibias
-set low = 0.2e-6
-set high = 100e-6
-alter ibias = $high
-dc Vin -1m 1m 1m
-let slope = (i(vout)[2] - i(vout)[0]) / 2e-3
-if slope < $target
-  echo "error: no bias gives gm = $target S at fosc = $fosc_mhz MHz (gm is $&slope S at ibias = $high A)"
-  quit
-end
-let step = 0
-repeat 24
-  let value = sqrt($low * $high)
-  set middle = $&value
-  alter ibias = $middle
+.endc
+.include $ROOT/bench/ota/search.inc
+.control
+if $search_failed = 0
+  * slope of the output current around vcm
   dc Vin -1m 1m 1m
-  let slope = (i(vout)[2] - i(vout)[0]) / 2e-3
-  if slope < $target
-    set low = $middle
-  else
-    set high = $middle
-  end
+  let value = (i(vout)[2] - i(vout)[0]) / 2e-3 * 1e6
+  set gm_us = $&value
+
+  * independent small-signal run at 1 kHz
+  ac lin 1 1k 1k
+  let value = real(i(vout)) * 1e6
+  set gm_ac_us = $&value
+
+  * supply at the bias, bias branches included
+  op
+  let value = -i(vdd) * 1e6
+  set supply_ua = $&value
+
+  * offset: input at which the held output takes no current
+  dc Vin -50m 50m 0.1m
+  meas dc vos when i(vout)=0
+  let offset_mv = vos * 1e3
+
+  let fosc_mhz = $fosc_mhz
+  let ibias_ua = $ibias_found * 1e6
+  let supply_ua = $supply_ua
+  let gm_us = $gm_us
+  let gm_ac_us = $gm_ac_us
+  let gm_error_pct = 100 * abs(gm_us - gm_ac_us) / abs(gm_ac_us)
+  print fosc_mhz
+  print ibias_ua
+  print supply_ua
+  print gm_us
+  print gm_ac_us
+  print gm_error_pct
+  print offset_mv
 end
-let value = sqrt($low * $high)
-set ibias_found = $&value
-alter ibias = $ibias_found
-
-* slope of the output current around vcm
-dc Vin -1m 1m 1m
-let value = (i(vout)[2] - i(vout)[0]) / 2e-3 * 1e6
-set gm_us = $&value
-
-* independent small-signal run at 1 kHz
-ac lin 1 1k 1k
-let value = real(i(vout)) * 1e6
-set gm_ac_us = $&value
-
-* supply at the bias, bias branches included
-op
-let supply = -i(vdd) * 1e6
-set supply_ua = $&supply
-
-* offset: input at which the held output takes no current
-dc Vin -50m 50m 0.1m
-meas dc vos when i(vout)=0
-let offset_mv = vos * 1e3
-
-let fosc_mhz = $fosc_mhz
-let ibias_ua = $ibias_found * 1e6
-let supply_ua = $supply_ua
-let gm_us = $gm_us
-let gm_ac_us = $gm_ac_us
-let gm_error_pct = 100 * abs(gm_us - gm_ac_us) / abs(gm_ac_us)
-print fosc_mhz
-print ibias_ua
-print supply_ua
-print gm_us
-print gm_ac_us
-print gm_error_pct
-print offset_mv
 .endc
 
 .end
