@@ -14,9 +14,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := ota ota_bias
 SCHEMATIC_NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlist schematic check test signoff clean
+.PHONY: all gds netlist schematic sizing check test signoff clean
 
-all: gds netlist schematic
+all: gds netlist schematic sizing
 
 gds: $(GDS)
 
@@ -33,6 +33,21 @@ build/netlist/%.spice: $(LAYOUT_SOURCES)
 	tclsh layout/write_netlist.tcl $* $@
 
 schematic: $(SCHEMATIC_NETLISTS)
+
+# the committed sizing files made again, for signoff's rebuilt check
+sizing: build/sizing/devices.tbl build/sizing/params.tcl build/sizing/ota_char.tbl
+
+build/sizing/devices.tbl: bench/devices.sp bench/run.tcl sizing/devices.tcl signoff/corners.toml
+	@mkdir -p build/sizing
+	tclsh sizing/devices.tcl $@
+
+build/sizing/params.tcl: sizing/size.tcl sizing/devices.tbl
+	@mkdir -p build/sizing
+	tclsh sizing/size.tcl sizing/devices.tbl $@
+
+build/sizing/ota_char.tbl: bench/ota/char.sp bench/run.tcl sizing/char.tcl $(SCHEMATIC_NETLISTS)
+	@mkdir -p build/sizing
+	tclsh sizing/char.tcl $@
 
 # rewritten only when PARAMS names another file, so the netlists follow that change too
 build/xschem/params_path: FORCE
