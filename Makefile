@@ -14,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := ota ota_bias
 SCHEMATIC_NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlist schematic sizing check test signoff clean
+.PHONY: all gds netlist schematic sizing tables check test signoff clean
 
 all: gds netlist schematic sizing
 
@@ -95,6 +95,10 @@ signoff:
 	done; \
 	echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending; \
 	exit $$status
+
+# the figure tables of the documents, from the last signoff run of each configuration
+tables:
+	tclsh checks/spec_table.tcl build/signoff/ota/spec/values.csv signoff/ota.toml doc/ota_figures.rst
 
 clean:
 	rm -rf build
