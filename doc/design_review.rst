@@ -4,8 +4,9 @@ Design review
 The table lists each finding of the design review with the case that fails,
 its severity, the fix carried into the design and the test or run of this
 project that must cover it. A row is marked open while the part it concerns is
-not built. Only the differential-pair and mirror primitives are built so far,
-and no finding concerns either of them.
+not built. The differential-pair and mirror primitives and the transconductor
+(at schematic level) are built, and R2, R3 and R5 name the runs that now cover
+their transconductor part.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +45,12 @@ and no finding concerns either of them.
        sizing decides which of gm3 and gm4 is the larger.
      - ota row phase_pole at five corners, qosc rows quadrature and
        quadrature_mc
-     - open (transconductor not built)
+     - The top mirror is at L = 0.35 um. The phase pole is run by
+       ``signoff run signoff/ota.toml`` (``bench/ota/ac.sp``) at five
+       corners and 10, 20 and 40 MHz on the schematic. It is 374 to
+       890 MHz at 20 MHz and 201 to 512 MHz at 10 MHz, so five points miss
+       the 500 MHz target (listed). The quadrature rows are open
+       (oscillator not built).
    * - R3
      - An output held at vss in sleep opens a path through the top mirror.
        One transconductor with a 7/0.35 mirror draws 183 nA at ff, 85 C and
@@ -55,7 +61,11 @@ and no finding concerns either of them.
        held state that opens no such path (both outputs high).
      - qosc row sleep_current at ff_hot, a sleep operating point for each
        transconductor
-     - open (oscillator not built)
+     - The transconductor's sleep point is run by ``bench/ota/sleep.sp`` at
+       five corners and printed in ``doc/ota.rst``. At ff_hot one
+       transconductor draws 0.65 nA with its output at vdd and 495 nA with
+       it at vss, so the case holds and the fix stands. The sleep_current
+       rows are open (oscillator not built).
    * - R4
      - The upper-knee reference VREF_L = VCM + E - Vgs(knee) falls to -0.02
        to -0.2 V at ss cold with VCM at 0.40 V and E at 80 mV. With VREF_L
@@ -85,7 +95,12 @@ and no finding concerns either of them.
        inversion compresses at about +-2 n Ut, so its linear range is
        extended to at least 1.5 E (multi-tanh or an equivalent).
      - qosc row tuning_high at ss_cold, ota rows output_swing and gm
-     - open (transconductor not built)
+     - The input stage is a multi-tanh doublet (``doc/ota_linearity.rst``).
+       ``bench/ota/linearity.sp`` keeps gm at +-100 mV within 10 % of its
+       small-signal value at every corner and sweep point except ss_cold at
+       40 MHz, where it falls by 15.4 % (listed). Each tail half is
+       160/1 um, and the swing row is met (390 mV or more) on the
+       schematic. tuning_high is open (oscillator not built).
    * - R6
      - The tune bench reports 8.2 MHz from a decaying loop (the kick still
        ringing in a 1.5 us window). The same window is too short to hold a
@@ -213,8 +228,12 @@ the shortest run that could be made here showed. The study decks are run with
        bound is then 1.14 - 0.075 - 0.574 - 0.058 = 0.433 V for the
        linearized pair, against 1.14 - 0.075 - 0.554 - 0.045 = 0.466 V for
        the plain one. The window of 0.40 to 0.433 V holds the nominal
-       0.425 V but not +25 mV. Open (transconductor not built), listed in
-       signoff/pending.
+       0.425 V but not +25 mV. With the transconductor built as a doublet,
+       ``bench/ota/vcm_window.sp`` runs the whole cell at ss_cold at the bias
+       of each sweep point and finds gm 10 % down at a VCM of 0.585, 0.565
+       and 0.525 V (10, 20 and 40 MHz). The window of 0.40 to 0.45 V holds
+       at the top of the sweep. The criterion here is the gm of the whole
+       cell, not the saturation of the tail alone.
    * - C3
      - Start-up can pass while the frequency is still settling. A slow PMOS
        bias line that leaves the tail current 10 % low at 0.9 us keeps the
