@@ -43,7 +43,7 @@ foreach corner $corners {
                 stop "bench/ota/char.sp at $corner: '$line' does not fit the columns '$columns'"
             }
             foreach value $values {
-                if {![string is double -strict $value]} {
+                if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
                     stop "bench/ota/char.sp at $corner: '$value' in '$line' is not a number"
                 }
             }

@@ -66,7 +66,7 @@ foreach line [split [read $handle] \n] {
     if {[string trim $line] eq "" || [string match "#*" $line]} {
         continue
     }
-    if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} {
+    if {[catch {llength $line} count] || $count != 3 || ![string is double -strict [lindex $line 2]]} {
         close $handle
         stop "$devices: cannot read '$line'"
     }
@@ -128,7 +128,7 @@ set doublet_efficiency [expr {1.0 / pow(cosh(log($doublet_ratio) / 2.0), 2)}]
 set gmid [pfet_gmid $table $pair_density]
 set tail [expr {2 * $gm_target / ($doublet_efficiency * $gmid)}]
 if {$tail > $tail_max} {
-    stop [format "gm of %.1f uS needs a tail of %.1f uA, over the %.1f uA that the active current allows" \
+    stop [format "gm of %.2f uS needs a tail of %.3f uA, over the %.3f uA that the active current allows" \
         [expr {$gm_target * 1e6}] [expr {$tail * 1e6}] [expr {$tail_max * 1e6}]]
 }
 

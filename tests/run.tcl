@@ -395,6 +395,425 @@ test device_runner_refuses_bad_input {
     }
 }
 
+# transconductor benches
+
+# a cell file from tests/cases with its placeholders filled, named .spice for bench/run.tcl
+proc cell_file {name case {values {}}} {
+    set path [file join $::work $name.spice]
+    spit $path [string map $values [slurp tests/cases/$case.sp]]
+    return $path
+}
+
+# a bench of bench/ota through bench/run.tcl at tt; the deck is copied under the
+# case's name so that each case runs in its own folder, build/bench/tests_NAME
+proc ota_bench {bench name params cells} {
+    set deck [file join $::work tests_$name.sp]
+    file copy -force bench/ota/$bench.sp $deck
+    lassign [run tclsh bench/run.tcl $deck tt {*}$params {*}$cells] status output
+    spit [file join $::work $name.out] $output
+    check {$status == 0} "$name: bench/run.tcl failed: [lindex [split $output \n] end]"
+    return [list [figures $output] $output]
+}
+
+# the same on an ideal transconductor and the stand-in bias
+proc ideal_bench {bench name fosc case values} {
+    set cells [list [cell_file $name $case $values] [cell_file ${name}_bias ota_bias_ideal]]
+    return [ota_bench $bench $name [list fosc=$fosc] $cells]
+}
+
+proc figure {found name case} {
+    check {[dict exists $found $name]} "$case: no $name among the figures [dict keys $found]"
+    return [dict get $found $name]
+}
+
+# a figure that should not be there, for a message
+proc printed {found name} {
+    if {[dict exists $found $name]} {
+        return "$name = [dict get $found $name]"
+    }
+    return "no $name"
+}
+
+proc near_pct {value expected percent} {
+    return [near $value $expected [expr {abs($expected) * $percent / 100.0}]]
+}
+
+# 2 pi fosc cint in uS, fosc in MHz and cint of 1 pF
+proc gm_target_us {fosc} {
+    return [expr {2 * 3.141592653589793 * $fosc}]
+}
+
+# the ideal cells give 10 uS per uA of bias
+test ota_gm_known_answer {
+    foreach fosc {10 20 40} {
+        set case gm_ideal_f$fosc
+        lassign [ideal_bench gm $case $fosc ota_ideal {@OFFSET@ 2m @RO@ 200k}] found
+        set expected [gm_target_us $fosc]
+        foreach name {gm_us gm_ac_us} {
+            set value [figure $found $name $case]
+            check {[near_pct $value $expected 0.5]} "$case: $name = $value, expected $expected within 0.5 %"
+        }
+        set value [figure $found ibias_ua $case]
+        check {[near_pct $value [expr {$expected / 10}] 0.5]} \
+            "$case: ibias_ua = $value, expected [expr {$expected / 10}] within 0.5 %"
+        set value [figure $found gm_error_pct $case]
+        check {abs($value) < 0.5} "$case: gm_error_pct = $value, expected below 0.5"
+        set value [figure $found offset_mv $case]
+        check {[near_pct $value 2 2]} "$case: offset_mv = $value, expected 2 within 2 %"
+    }
+
+    # other sign, and the edge of the +-50 mV offset sweep
+    foreach {offset expected} {-2m -2 49m 49 -49m -49} {
+        set case gm_ideal_offset$offset
+        lassign [ideal_bench gm $case 20 ota_ideal [list @OFFSET@ $offset @RO@ 200k]] found
+        set value [figure $found offset_mv $case]
+        check {[near_pct $value $expected 2]} "$case: offset_mv = $value, expected $expected within 2 %"
+    }
+    foreach offset {51m -51m} {
+        set case gm_ideal_offset$offset
+        lassign [ideal_bench gm $case 20 ota_ideal [list @OFFSET@ $offset @RO@ 200k]] found
+        check {![dict exists $found offset_mv]} \
+            "$case: an offset outside the sweep printed [printed $found offset_mv]"
+        figure $found gm_us $case
+    }
+}
+
+test ota_search_without_bias_fails {
+    set figures {
+        gm        {gm_us gm_ac_us gm_error_pct offset_mv ibias_ua supply_ua}
+        ac        {ro_kohm gain_db lag_deg fz_mhz}
+        swing     {swing_low_mv swing_high_mv swing_mvpp}
+        linearity {gm0_us drop_pos_pct drop_neg_pct drop_pct}
+    }
+    foreach {bench names} $figures {
+        set case ${bench}_real_f2000
+        lassign [ota_bench $bench $case fosc=2000 {build/netlist/ota.spice build/netlist/ota_bias.spice}] found output
+        check {[string first "error: no bias gives gm" $output] >= 0} \
+            "$case: expected 'error: no bias gives gm', got '[lindex [split [string trim $output] \n] end]'"
+        foreach name $names {
+            check {![dict exists $found $name]} "$case: printed [printed $found $name] with no bias found"
+        }
+    }
+
+    # the ideal cells reach 1000 uS at the top of the search, 100 uA, that is 159.2 MHz
+    lassign [ideal_bench gm gm_ideal_f160 160 ota_ideal {@OFFSET@ 0 @RO@ 200k}] found output
+    check {[string first "error: no bias gives gm" $output] >= 0 && ![dict exists $found gm_us]} \
+        "gm_ideal_f160: a gm past the top of the search was found"
+    lassign [ideal_bench gm gm_ideal_f158 158 ota_ideal {@OFFSET@ 0 @RO@ 200k}] found
+    set value [figure $found gm_us gm_ideal_f158]
+    check {[near_pct $value [gm_target_us 158] 0.5]} "gm_ideal_f158: gm_us = $value, expected [gm_target_us 158]"
+}
+
+test ota_phase_pole_known_answer {
+    foreach {pole ro} {300 200 600 50} {
+        set case ac_pole_${pole}mhz
+        lassign [ideal_bench ac $case 20 ota_pole_ideal [list @POLE@ ${pole}e6 @RO@ ${ro}k]] found
+        set value [figure $found fz_mhz $case]
+        check {[near_pct $value $pole 2]} "$case: fz_mhz = $value, expected $pole within 2 %"
+        set value [figure $found ro_kohm $case]
+        check {[near_pct $value $ro 2]} "$case: ro_kohm = $value, expected $ro within 2 %"
+        set expected [expr {20 * log10([gm_target_us 20] * 1e-6 * $ro * 1e3)}]
+        set value [figure $found gain_db $case]
+        check {[near $value $expected 0.2]} "$case: gain_db = $value, expected $expected within 0.2 dB"
+    }
+
+    lassign [ideal_bench ac ac_lead 20 ota_lead_ideal {}] found output
+    check {![dict exists $found fz_mhz]} "ac_lead: a leading output current printed [printed $found fz_mhz]"
+    check {[string first "does not lag" $output] >= 0} "ac_lead: expected 'does not lag' in the output"
+}
+
+# the sweep runs from vcm - 0.4 V to vcm + 0.8 V; the walks read gm up to 5 mV inside its ends
+test ota_swing_known_answer {
+    foreach {low high} {-0.2 0.3 -0.38 0.3 -0.2 0.78} {
+        set case [string map {. p} swing_window_${low}_$high]
+        lassign [ideal_bench swing $case 20 ota_window_ideal [list @LOW@ $low @HIGH@ $high]] found
+        set expected [dict create swing_low_mv [expr {$low * 1e3}] swing_high_mv [expr {$high * 1e3}] \
+            swing_mvpp [expr {($high - $low) * 1e3}]]
+        dict for {name edge} $expected {
+            set value [figure $found $name $case]
+            check {[near $value $edge 15]} "$case: $name = $value, expected $edge within 15 mV"
+        }
+    }
+
+    foreach {low high side} {-0.2 0.82 above -0.42 0.3 below} {
+        set case [string map {. p} swing_window_${low}_$high]
+        lassign [ideal_bench swing $case 20 ota_window_ideal [list @LOW@ $low @HIGH@ $high]] found output
+        check {[string first "not bounded $side" $output] >= 0} "$case: expected 'not bounded $side' in the output"
+        foreach name {swing_low_mv swing_high_mv swing_mvpp} {
+            check {![dict exists $found $name]} "$case: an unbounded swing printed [printed $found $name]"
+        }
+    }
+}
+
+# the slope of vt tanh(v / vt) at 100 mV is sech^2(0.1 / vt) of that at 0
+proc tanh_drop_pct {vt} {
+    return [expr {100 * (1 - 1 / pow(cosh(0.1 / $vt), 2))}]
+}
+
+test ota_linearity_known_answer {
+    foreach {positive negative} {0.3 0.3 0.3 0.5 0.5 0.3} {
+        set case [string map {. p} linearity_tanh_${positive}_$negative]
+        lassign [ideal_bench linearity $case 20 ota_tanh_ideal \
+            [list @VT_POSITIVE@ $positive @VT_NEGATIVE@ $negative]] found
+        set drop_pos [figure $found drop_pos_pct $case]
+        set drop_neg [figure $found drop_neg_pct $case]
+        set expected [tanh_drop_pct $positive]
+        check {[near $drop_pos $expected 0.5]} "$case: drop_pos_pct = $drop_pos, expected $expected within 0.5"
+        set expected [tanh_drop_pct $negative]
+        check {[near $drop_neg $expected 0.5]} "$case: drop_neg_pct = $drop_neg, expected $expected within 0.5"
+        if {$positive < $negative} {
+            check {$drop_pos > $drop_neg + 1} "$case: drop_pos_pct $drop_pos is not above drop_neg_pct $drop_neg"
+        } elseif {$positive > $negative} {
+            check {$drop_neg > $drop_pos + 1} "$case: drop_neg_pct $drop_neg is not above drop_pos_pct $drop_pos"
+        }
+        set value [figure $found drop_pct $case]
+        check {[near $value [expr {max($drop_pos, $drop_neg)}] 1e-6]} \
+            "$case: drop_pct = $value, expected the larger of $drop_pos and $drop_neg"
+    }
+}
+
+# ibias_ua tail_ua gm_us g0_us fosc_mhz fz_mhz cin_ff cout_ff of each row
+proc char_rows {output} {
+    set rows {}
+    foreach line [split $output \n] {
+        if {[regexp {^row (.*)$} $line -> values]} {
+            lappend rows $values
+        }
+    }
+    return $rows
+}
+
+test ota_char_known_answer {
+    set cells [list [cell_file char_pole_300mhz ota_pole_ideal {@POLE@ 300e6 @RO@ 200k}] \
+        [cell_file char_pole_300mhz_bias ota_bias_ideal]]
+    set output [lindex [ota_bench char char_pole_300mhz {} $cells] 1]
+    set rows [char_rows $output]
+    check {[llength $rows] == 11} "char_pole_300mhz: [llength $rows] rows, expected 11"
+    foreach row $rows {
+        lassign $row ibias tail gm g0 fosc fz cin cout
+        set expected [list $tail [expr {4 * $ibias}] $gm [expr {10 * $ibias}] $g0 5 \
+            $fosc [expr {10 * $ibias / (2 * 3.141592653589793)}] $fz 300]
+        foreach {value want} $expected {
+            check {[near_pct $value $want 2]} "char_pole_300mhz: row '$row' has $value, expected $want"
+        }
+        check {abs($cin) < 1 && abs($cout) < 1} "char_pole_300mhz: row '$row' has capacitance on ideal ports"
+    }
+}
+
+test ota_char_lead_prints_no_pole {
+    set cells [list [cell_file char_lead ota_lead_ideal] [cell_file char_lead_bias ota_bias_ideal]]
+    set output [lindex [ota_bench char char_lead {} $cells] 1]
+    set rows [char_rows $output]
+    foreach row $rows {
+        lassign $row ibias tail gm g0 fosc fz cin cout
+        check {$fz > 0} "char_lead: a leading output current gave fz_mhz = $fz in row '$row'"
+    }
+    check {[llength $rows] == 0} "char_lead: a leading output current printed rows '$rows'"
+    check {[regexp {error: at ibias \S+ A the output current does not lag} $output]} \
+        "char_lead: no error for the leading output current"
+}
+
+# sizing/char.tcl copied into a staged tree whose bench/run.tcl prints a given text
+proc stage_char {tree text} {
+    file delete -force $tree
+    file mkdir $tree/sizing $tree/signoff $tree/bench $tree/build/netlist
+    file copy sizing/char.tcl $tree/sizing/char.tcl
+    file copy signoff/corners.toml $tree/signoff/corners.toml
+    file copy tests/cases/char_bench_standin.tcl $tree/bench/run.tcl
+    foreach cell {ota ota_bias} {
+        spit $tree/build/netlist/$cell.spice ""
+    }
+    if {$text ne ""} {
+        spit $tree/bench/bench_output.txt $text
+    }
+}
+
+test ota_char_table_reads {
+    set tree [file join $::work char_tree]
+    set table [file join $::work ota_char.tbl]
+    set corners [llength [regexp -all -inline -line {^name\s*=} [slurp signoff/corners.toml]]]
+
+    stage_char $tree "columns: ibias_ua gm_us\nrow 1 25.867\nrow 2 44.247\n"
+    lassign [run tclsh $tree/sizing/char.tcl $table] status output
+    check {$status == 0} "two good rows: char.tcl failed: $output"
+    set lines [split [string trim [slurp $table]] \n]
+    check {[lindex $lines 1] eq "corner ibias_ua gm_us"} "two good rows: header '[lindex $lines 1]'"
+    check {[llength $lines] == 2 + 2 * $corners} "two good rows: [llength $lines] lines for $corners corners"
+    check {[lindex $lines 2] eq "tt       1 25.867"} "two good rows: first row '[lindex $lines 2]'"
+    file delete $table
+
+    foreach {case text message} {
+        short_row     "columns: ibias_ua gm_us\nrow 1\n"           {does not fit the columns}
+        long_row      "columns: ibias_ua gm_us\nrow 1 2 3\n"       {does not fit the columns}
+        row_first     "row 1 2\ncolumns: ibias_ua gm_us\n"         {does not fit the columns}
+        not_a_number  "columns: ibias_ua gm_us\nrow 1 25.8x\n"     {is not a number}
+        error_line    "columns: ibias_ua gm_us\nrow 1 2\nerror: no bias gives gm = 1 S\n" {error: no bias}
+        no_row        "columns: ibias_ua gm_us\n"                  {printed no row}
+        bench_failed  ""                                           {failed}
+    } {
+        stage_char $tree $text
+        lassign [run tclsh $tree/sizing/char.tcl $table] status output
+        check {$status != 0} "$case: char.tcl wrote a table"
+        check {[string first $message $output] >= 0} "$case: expected '$message', got '$output'"
+        check {![file exists $table] && ![file exists $table.part]} "$case: a table was written"
+    }
+
+    stage_char $tree "columns: ibias_ua gm_us\nrow 1 2\n"
+    file delete $tree/build/netlist/ota_bias.spice
+    lassign [run tclsh $tree/sizing/char.tcl $table] status output
+    check {$status != 0} "missing netlist: char.tcl wrote a table"
+    check {[string first "build/netlist/ota_bias.spice is missing" $output] >= 0} \
+        "missing netlist: expected 'build/netlist/ota_bias.spice is missing', got '$output'"
+    check {![file exists $table] && ![file exists $table.part]} "missing netlist: a table was written"
+}
+
+proc sizing_refused {case arguments out message} {
+    lassign [run tclsh sizing/size.tcl {*}$arguments] status output
+    check {$status != 0} "$case: size.tcl exited 0"
+    check {[string first $message $output] >= 0} "$case: expected '$message', got '$output'"
+    check {![file exists $out] && ![file exists $out.part]} "$case: a parameter file was written"
+}
+
+# the tail budget is (300 uA / 1.32 - 60 uA) / 4 = 41.818 uA, reached between 28 and 28.1 MHz
+test sizing_stops_on_unreachable_target {
+    set out [file join $::work params.tcl]
+    sizing_refused fosc_40 [list sizing/devices.tbl $out fosc_mhz=40] $out \
+        {over the 41.818 uA that the active current allows}
+    sizing_refused fosc_28.1 [list sizing/devices.tbl $out fosc_mhz=28.1] $out \
+        {needs a tail of 41.838 uA, over the 41.818 uA that the active current allows}
+
+    set inside [file join $::work params_28.tcl]
+    lassign [run tclsh sizing/size.tcl sizing/devices.tbl $inside fosc_mhz=28] status output
+    check {$status == 0 && [file exists $inside]} "fosc_28: size.tcl wrote no file ($output)"
+
+    set current [file join $::work params_20.tcl]
+    lassign [run tclsh sizing/size.tcl sizing/devices.tbl $current fosc_mhz=20] status output
+    check {$status == 0} "fosc_20: size.tcl failed: $output"
+    check {[slurp $current] eq [slurp sizing/params.tcl]} \
+        "fosc_20: sizing/params.tcl differs from what size.tcl writes now (diff $current sizing/params.tcl)"
+
+    set out [file join $::work params_missing.tcl]
+    sizing_refused missing_table [list tests/cases/no_such_devices.tbl $out] $out {no device table}
+    set out [file join $::work params_garbled.tcl]
+    sizing_refused garbled_table [list tests/cases/garbled_devices.tbl $out] $out \
+        {cannot read 'tt       gmid_pfet_l0p35_i10n_per_um'}
+}
+
+# the sizing role of each device, as drawn in design/ota.sch and design/ota_bias.sch
+set device_roles {
+    ota {
+        XT1 tail XT2 tail XA1 wide XA2 narrow XB1 narrow XB2 wide XM1 mirror XM2 mirror
+        XQ1 pcas XQ2 pcas XC1 ncas XC2 ncas XS1 sink XS2 sink
+    }
+    ota_bias {
+        XNI bin XNP bin XPD bp XPN bp XBN bn XPC bpc XCN bcn XCM bcm XCR bcr XCP bcp XNC bnc
+    }
+}
+
+# the variables of namespace ota in a parameter file, read in a safe interpreter
+proc sizing_params {path} {
+    set child [interp create -safe]
+    $child eval [slurp $path]
+    set params {}
+    foreach name [$child eval {info vars ota::*}] {
+        dict set params [namespace tail $name] [$child eval [list set $name]]
+    }
+    interp delete $child
+    return $params
+}
+
+# devices of a netlist whose W, L or nf differ from the parameters, or that have no role
+proc size_problems {cell text params} {
+    set problems {}
+    set roles [dict get $::device_roles $cell]
+    set seen {}
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        if {![regexp {^(X\S+) } $line -> device]} {
+            continue
+        }
+        lappend seen $device
+        if {![dict exists $roles $device]} {
+            lappend problems "$cell: $device has no sizing role"
+            continue
+        }
+        set role [dict get $roles $device]
+        foreach {attribute suffix} {W w L l nf nf} {
+            set want [dict get $params ${role}_$suffix]
+            if {![regexp " $attribute=(\\S+)" $line -> have]} {
+                lappend problems "$cell: $device has no $attribute"
+            } elseif {![string is double -strict $have] || $have != $want} {
+                lappend problems "$cell: $device has $attribute=$have, ${role}_$suffix is $want"
+            }
+        }
+    }
+    foreach device [dict keys $roles] {
+        if {$device ni $seen} {
+            lappend problems "$cell: $device is missing"
+        }
+    }
+    return $problems
+}
+
+test ota_netlists_follow_params {
+    set params [sizing_params sizing/params.tcl]
+    set used {}
+    foreach cell {ota ota_bias} {
+        set problems [size_problems $cell [slurp build/netlist/$cell.spice] $params]
+        check {[llength $problems] == 0} [join $problems "; "]
+        lappend used {*}[dict values [dict get $::device_roles $cell]]
+    }
+    foreach name [dict keys $params *_w] {
+        set role [string range $name 0 end-2]
+        check {$role in $used} "sizing/params.tcl sizes $role, which no device uses"
+    }
+
+    # a width one grid step off, and a device left out
+    set text [slurp build/netlist/ota.spice]
+    check {[regexp -line {^(XA2 .* W=)([0-9.]+)} $text -> head width]} "no XA2 with a W in build/netlist/ota.spice"
+    set wider [format %.3f [expr {$width + 0.005}]]
+    regsub -line {^XA2 .* W=[0-9.]+} $text $head$wider typed
+    check {[llength [size_problems ota $typed $params]] > 0} "XA2 with W=$wider matched the parameters"
+    regsub -line {^XS2 .*\n\+.*\n} $text "" fewer
+    check {$fewer ne $text} "no XS2 in build/netlist/ota.spice"
+    check {[llength [size_problems ota $fewer $params]] > 0} "a netlist without XS2 matched"
+}
+
+# transconductor in sleep and the figure tables
+
+test ota_sleep_under_budget {
+    lassign [run tclsh bench/run.tcl bench/ota/sleep.sp ff_hot build/netlist/ota.spice] status output
+    check {$status == 0} "sleep.sp at ff_hot failed: $output"
+    set found [figures $output]
+    check {[dict exists $found sleep_out_high_na] && [dict exists $found sleep_out_low_na]} \
+        "sleep.sp printed [dict keys $found]"
+    set high [dict get $found sleep_out_high_na]
+    set low [dict get $found sleep_out_low_na]
+    check {$high > 0 && $high < 5} "sleep with the output at vdd is $high nA at ff_hot, limit 5 nA"
+    check {$low > 10 * $high} "output at vss ($low nA) does not show the mirror path over the output at vdd ($high nA)"
+}
+
+proc spec_table {case} {
+    set out [file join $::work $case.rst]
+    lassign [run tclsh checks/spec_table.tcl tests/cases/$case.csv signoff/ota.toml $out] status output
+    return [list $status $output $out]
+}
+
+test spec_table_from_values {
+    lassign [spec_table values_small] status output out
+    check {$status == 0} "values_small: $output"
+    set text [slurp $out]
+    check {[string first "generated by checks/spec_table.tcl" $text] >= 0} "no generator line"
+    set expected "   * - tt fosc=20\n     - 0.5\n     - 0.75\n   * - ss_cold fosc=20\n     - 1.25\n     - not run"
+    check {[string first $expected $text] >= 0} "schematic and extracted columns not side by side: $text"
+    check {[string first "**offset_sigma** (mV)" $text] >= 0} "offset_sigma table missing"
+    check {[string first "tt fosc=20, sigma of 30 samples" $text] >= 0} "quoted place was split"
+    foreach case {values_garbled values_header no_such_values} {
+        lassign [spec_table $case] status output out
+        check {$status != 0} "$case: the table generator accepted it"
+        check {![file exists $out] && ![file exists $out.part]} "$case: a table was written"
+    }
+}
+
 # the open items
 
 proc pending_problems {path} {

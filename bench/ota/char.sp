@@ -49,6 +49,11 @@ foreach current 1e-6 1.5e-6 2e-6 3e-6 4e-6 6e-6 8e-6 12e-6 16e-6 24e-6 32e-6
   let value = abs(imag(i(vout))) / (2 * pi * $frequency)
   set cout = $&value
 
+  if $lag <= 0
+    echo "error: at ibias $current A the output current does not lag the input, so no pole is found"
+    continue
+  end
+
   let row_ibias = $current * 1e6
   let row_tail = $current * 4e6
   let row_gm = $gm * 1e6
