@@ -37,7 +37,7 @@ schematic: $(SCHEMATIC_NETLISTS)
 # the committed sizing files made again, for signoff's rebuilt check
 sizing: build/sizing/devices.tbl build/sizing/params.tcl build/sizing/ota_char.tbl
 
-build/sizing/devices.tbl: bench/devices.sp bench/run.tcl sizing/devices.tcl signoff/corners.toml
+build/sizing/devices.tbl: bench/devices.sp bench/run.tcl sizing/devices.tcl sizing/corners.tcl signoff/corners.toml
 	@mkdir -p build/sizing
 	tclsh sizing/devices.tcl $@
 
@@ -45,7 +45,7 @@ build/sizing/params.tcl: sizing/size.tcl sizing/devices.tbl
 	@mkdir -p build/sizing
 	tclsh sizing/size.tcl sizing/devices.tbl $@
 
-build/sizing/ota_char.tbl: bench/ota/char.sp bench/run.tcl sizing/char.tcl $(SCHEMATIC_NETLISTS)
+build/sizing/ota_char.tbl: bench/ota/char.sp bench/run.tcl sizing/char.tcl sizing/corners.tcl $(SCHEMATIC_NETLISTS)
 	@mkdir -p build/sizing
 	tclsh sizing/char.tcl $@
 

@@ -169,16 +169,20 @@ puts -nonewline $handle $text
 close $handle
 file copy -force [file join $combined spinit] [file join $folder .spiceinit]
 
-# run
+# run; ngspice's notes on stderr land inside lines of stdout when the two share
+# a pipe, so stderr goes to a file and is printed after stdout
 cd $folder
-set status [catch {exec ngspice -b run.sp 2>@1} output options]
+set status [catch {exec ngspice -b run.sp 2>run.stderr} output options]
+set notes [slurp run.stderr]
 if {$status} {
     set code [dict get $options -errorcode]
     regsub {\nchild process exited abnormally$} $output "" output
     puts $output
+    puts -nonewline $notes
     if {[lindex $code 0] eq "CHILDSTATUS"} {
         stop "[file tail $deck] at $corner: ngspice exited with status [lindex $code 2]"
     }
     stop "[file tail $deck] at $corner: ngspice did not run ([lindex $code 0])"
 }
 puts $output
+puts -nonewline $notes

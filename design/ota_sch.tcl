@@ -114,6 +114,34 @@ proc symbol {file left right top bottom pins} {
     finish $file
 }
 
+# one doublet half: tail over the device on inp and the device on inn
+proc doublet_half {x tail on_inp on_inn source inp_role inn_role} {
+    set right [expr {$x + 200}]
+    device $tail pfet $x -440 vbp vdd tail
+    device $on_inp pfet $x -280 inp $source $inp_role
+    device $on_inn pfet $right -280 inn $source $inn_role
+    drop [expr {$x + 20}] -560 -470 vdd
+    stack [expr {$x + 20}] -410 -310 $source
+    wire [expr {$x + 20}] -360 [expr {$right + 20}] -360 $source
+    wire [expr {$right + 20}] -360 [expr {$right + 20}] -310 $source
+    stub [expr {$x + 20}] -250 -210 fa
+    stub [expr {$right + 20}] -250 -210 fb
+}
+
+# one folded branch from vdd to vss: mirror, pmos cascode, nmos cascode, sink
+proc branch {x suffix mirror_drain output fold} {
+    set pin [expr {$x + 20}]
+    device M$suffix pfet $x -440 x vdd mirror
+    device Q$suffix pfet $x -280 vcp vdd pcas
+    device C$suffix nfet $x -100 vcn vss ncas
+    device S$suffix nfet $x 60 vbn vss sink
+    drop $pin -560 -470 vdd
+    stack $pin -410 -310 $mirror_drain
+    stack $pin -250 -130 $output
+    stack $pin -70 30 $fold
+    drop $pin 90 160 vss
+}
+
 begin
 text -300 -680 0.5 "ota: PMOS-input folded-cascode transconductor"
 text -300 -630 0.3 $::generated
@@ -122,45 +150,10 @@ ports -300 -560 {vdd inout vss inout inp in inn in out out vbp in vcp in vcn in 
 rail -560 vdd -60 {20 460 920 1160}
 rail 160 vss 840 {920 1160}
 
-device T1 pfet 0 -440 vbp vdd tail
-device A1 pfet 0 -280 inp sa wide
-device A2 pfet 200 -280 inn sa narrow
-drop 20 -560 -470 vdd
-stack 20 -410 -310 sa
-wire 20 -360 220 -360 sa
-wire 220 -360 220 -310 sa
-stub 20 -250 -210 fa
-stub 220 -250 -210 fb
-
-device T2 pfet 440 -440 vbp vdd tail
-device B1 pfet 440 -280 inp sb narrow
-device B2 pfet 640 -280 inn sb wide
-drop 460 -560 -470 vdd
-stack 460 -410 -310 sb
-wire 460 -360 660 -360 sb
-wire 660 -360 660 -310 sb
-stub 460 -250 -210 fa
-stub 660 -250 -210 fb
-
-device M1 pfet 900 -440 x vdd mirror
-device Q1 pfet 900 -280 vcp vdd pcas
-device C1 nfet 900 -100 vcn vss ncas
-device S1 nfet 900 60 vbn vss sink
-drop 920 -560 -470 vdd
-stack 920 -410 -310 y1
-stack 920 -250 -130 x
-stack 920 -70 30 fa
-drop 920 90 160 vss
-
-device M2 pfet 1140 -440 x vdd mirror
-device Q2 pfet 1140 -280 vcp vdd pcas
-device C2 nfet 1140 -100 vcn vss ncas
-device S2 nfet 1140 60 vbn vss sink
-drop 1160 -560 -470 vdd
-stack 1160 -410 -310 y2
-stack 1160 -250 -130 out
-stack 1160 -70 30 fb
-drop 1160 90 160 vss
+doublet_half 0 T1 A1 A2 sa wide narrow
+doublet_half 440 T2 B1 B2 sb narrow wide
+branch 900 1 y1 x fa
+branch 1140 2 y2 out fb
 finish ota.sch
 
 begin

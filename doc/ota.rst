@@ -172,7 +172,8 @@ Definitions
 
 Every bench first finds the ibias at which the slope of the output current
 against the input, with the output held at VCM = 0.425 V, equals 2 pi fosc x
-1 pF (``bench/ota/search.inc``, bisection in log ibias from 0.2 to 100 uA). A
+1 pF (``bench/ota/search.inc`` on the circuit of ``bench/ota/held.inc``,
+bisection in log ibias from 0.2 to 100 uA). A
 bench whose target gm is not reached at 100 uA prints an error and no figure.
 
 .. list-table::

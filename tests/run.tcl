@@ -618,6 +618,7 @@ proc stage_char {tree text} {
     file delete -force $tree
     file mkdir $tree/sizing $tree/signoff $tree/bench $tree/build/netlist
     file copy sizing/char.tcl $tree/sizing/char.tcl
+    file copy sizing/corners.tcl $tree/sizing/corners.tcl
     file copy signoff/corners.toml $tree/signoff/corners.toml
     file copy tests/cases/char_bench_standin.tcl $tree/bench/run.tcl
     foreach cell {ota ota_bias} {

@@ -1,21 +1,5 @@
 * transconductor gm at the bias of an oscillator at fosc with cint at each node
-.param vcm = 0.425
-.param cint = 1p
-.param ibias = 7.5u
-
-Vdd vdd 0 {vdd}
-Ibias vdd ib {ibias}
-Xbias vdd 0 ib vbp vcp vcn vbn ota_bias
-
-* output held at vcm, output current read through Vout
-Vcm cm 0 {vcm}
-Vin inp cm dc 0 ac 1
-Vout out cm 0
-Xdut vdd 0 inp cm out vbp vcp vcn vbn ota
-
-* parameters read back in the control blocks
-Vfosc fosc_node 0 {fosc}
-Vcint cint_node 0 {cint*1e12}
+.include $ROOT/bench/ota/held.inc
 
 .control
 set num_threads=1

@@ -1,20 +1,6 @@
 * transconductor gm against differential input, inn at vcm as in the oscillator
-.param vcm = 0.425
-.param cint = 1p
-.param ibias = 7.5u
+.include $ROOT/bench/ota/held.inc
 .param amplitude = 0.1
-
-Vdd vdd 0 {vdd}
-Ibias vdd ib {ibias}
-Xbias vdd 0 ib vbp vcp vcn vbn ota_bias
-
-Vcm cm 0 {vcm}
-Vin inp cm dc 0 ac 1
-Vout out cm 0
-Xdut vdd 0 inp cm out vbp vcp vcn vbn ota
-
-Vfosc fosc_node 0 {fosc}
-Vcint cint_node 0 {cint*1e12}
 Vamplitude amplitude_node 0 {amplitude}
 
 .control
@@ -32,7 +18,6 @@ if $search_failed = 0
   set start = $&value
   let value = $amplitude + 1e-3
   set stop = $&value
-  let value = $amplitude + 1e-3
   dc Vin $start $stop 1e-3
   let points = length(i(vout))
   let middle = (points - 1) / 2

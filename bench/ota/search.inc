@@ -1,7 +1,6 @@
-* ibias search for benches of the transconductor
-* needs: current source ibias, input source Vin (inp against vcm), source Vout
-* holding the output, nodes fosc_node (MHz) and cint_node (pF); leaves the bias
-* found in ibias and its value in the variables ibias_found, target and fosc_mhz
+* ibias search for benches of the transconductor, on the circuit of held.inc;
+* leaves the bias found in ibias and its value in the variables ibias_found,
+* target and fosc_mhz, or search_failed = 1
 .control
 op
 let value = 2 * pi * v(fosc_node) * 1e6 * v(cint_node) * 1e-12

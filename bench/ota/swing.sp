@@ -2,21 +2,7 @@
 * swing_mvpp: width of the output range around vcm in which, with the output held
 * at each voltage, gm stays within 10 % of its value at vcm and the output
 * conductance stays below twice its value at vcm
-.param vcm = 0.425
-.param cint = 1p
-.param ibias = 7.5u
-
-Vdd vdd 0 {vdd}
-Ibias vdd ib {ibias}
-Xbias vdd 0 ib vbp vcp vcn vbn ota_bias
-
-Vcm cm 0 {vcm}
-Vin inp cm dc 0 ac 1
-Vout out cm 0
-Xdut vdd 0 inp cm out vbp vcp vcn vbn ota
-
-Vfosc fosc_node 0 {fosc}
-Vcint cint_node 0 {cint*1e12}
+.include $ROOT/bench/ota/held.inc
 
 .control
 set num_threads=1

@@ -1,21 +1,7 @@
 * transconductor gm against the input common mode, at the bias of fosc found at vcm 0.425 V
 * vcm_high_mv and vcm_low_mv: the common modes, above and below 0.425 V, at which gm
 * has fallen by 10 %, with the output held at the common mode
-.param vcm = 0.425
-.param cint = 1p
-.param ibias = 7.5u
-
-Vdd vdd 0 {vdd}
-Ibias vdd ib {ibias}
-Xbias vdd 0 ib vbp vcp vcn vbn ota_bias
-
-Vcm cm 0 {vcm}
-Vin inp cm dc 0 ac 1
-Vout out cm 0
-Xdut vdd 0 inp cm out vbp vcp vcn vbn ota
-
-Vfosc fosc_node 0 {fosc}
-Vcint cint_node 0 {cint*1e12}
+.include $ROOT/bench/ota/held.inc
 
 .control
 set num_threads=1
