@@ -11,7 +11,7 @@ CONFIGS := primitives ota qosc
 
 PARAMS ?= sizing/params.tcl
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-SCHEMATICS := ota ota_bias
+SCHEMATICS := ota ota_bias bias limiter vcm
 SCHEMATIC_NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
 .PHONY: all gds netlist schematic sizing tables check test signoff clean
@@ -35,19 +35,24 @@ build/netlist/%.spice: $(LAYOUT_SOURCES)
 schematic: $(SCHEMATIC_NETLISTS)
 
 # the committed sizing files made again, for signoff's rebuilt check
-sizing: build/sizing/devices.tbl build/sizing/params.tcl build/sizing/ota_char.tbl
+sizing: build/sizing/devices.tbl build/sizing/params.tcl build/sizing/ota_char.tbl build/sizing/limiter.tbl
 
 build/sizing/devices.tbl: bench/devices.sp bench/run.tcl sizing/devices.tcl sizing/corners.tcl signoff/corners.toml
 	@mkdir -p build/sizing
 	tclsh sizing/devices.tcl $@
 
-build/sizing/params.tcl: sizing/size.tcl sizing/devices.tbl
+build/sizing/params.tcl: sizing/size.tcl sizing/blocks.tcl sizing/excess.tcl sizing/devices.tbl sizing/ota_char.tbl sizing/limiter.tbl
 	@mkdir -p build/sizing
-	tclsh sizing/size.tcl sizing/devices.tbl $@
+	tclsh sizing/size.tcl sizing/devices.tbl $@ char=sizing/ota_char.tbl limiter=sizing/limiter.tbl
 
 build/sizing/ota_char.tbl: bench/ota/char.sp bench/run.tcl sizing/char.tcl sizing/corners.tcl $(SCHEMATIC_NETLISTS)
 	@mkdir -p build/sizing
 	tclsh sizing/char.tcl $@
+
+LIMITER_CELLS := bias ota vcm limiter
+build/sizing/limiter.tbl: bench/qosc/limiter_char.sp bench/qosc/held.inc bench/run.tcl sizing/char.tcl sizing/corners.tcl $(SCHEMATIC_NETLISTS)
+	@mkdir -p build/sizing
+	tclsh sizing/char.tcl $@ bench/qosc/limiter_char.sp $(LIMITER_CELLS:%=build/netlist/%.spice)
 
 # rewritten only when PARAMS names another file, so the netlists follow that change too
 build/xschem/params_path: FORCE
@@ -99,6 +104,8 @@ signoff:
 # the figure tables of the documents, from the last signoff run of each configuration
 tables:
 	tclsh checks/spec_table.tcl build/signoff/ota/spec/values.csv signoff/ota.toml doc/ota_figures.rst
+	tclsh checks/spec_table.tcl build/signoff/qosc/spec/values.csv signoff/qosc.toml doc/qosc_figures.rst
+	tclsh checks/excess_table.tcl doc/excess_table.rst
 
 clean:
 	rm -rf build

@@ -4,9 +4,9 @@ Design review
 The table lists each finding of the design review with the case that fails,
 its severity, the fix carried into the design and the test or run of this
 project that must cover it. A row is marked open while the part it concerns is
-not built. The differential-pair and mirror primitives and the transconductor
-(at schematic level) are built, and R2, R3 and R5 name the runs that now cover
-their transconductor part.
+not built. The differential-pair and mirror primitives, the transconductor, the
+bias block, the VCM reference and the limiter (at schematic level) are built,
+and R1 to R5 and R8 name the runs that now cover their part.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,14 @@ their transconductor part.
      - ``bench/primitives/limiter.sp`` knee and rest-conductance figures, a
        sizing test against a small-start transient, qosc rows startup and
        startup_mc
-     - open (limiter not built)
+     - The knee current is ``ibias``/10, mirrored on ``vbp``. G_L0 is taken
+       from ``bench/qosc/limiter_char.sp`` at every corner into
+       ``sizing/limiter.tbl``, and ``sizing/size.tcl`` adds G_L0/gm to the
+       excess (0.001 to 0.022 of gm). ``bench/qosc/limiter.sp`` prints the
+       knees and G_L0 at three sweep points (``signoff run
+       signoff/qosc.toml``). The least excess is 0.0715 (ss_hot, top of the
+       sweep). The small-start transient and the start-up rows are open
+       (oscillator not built).
    * - R2
      - With L = 1 um the top mirror puts its pole at 130 to 280 MHz. The lag
        of gm1 at 20 MHz is then 5.9 to 7.5 deg across the corners, which
@@ -64,8 +71,11 @@ their transconductor part.
      - The transconductor's sleep point is run by ``bench/ota/sleep.sp`` at
        five corners and printed in ``doc/ota.rst``. At ff_hot one
        transconductor draws 0.65 nA with its output at vdd and 495 nA with
-       it at vss, so the case holds and the fix stands. The sleep_current
-       rows are open (oscillator not built).
+       it at vss, so the case holds and the fix stands. The bias block,
+       the VCM reference and the limiter hold no output low in sleep and
+       draw a few nA together at ff_hot (``bench/qosc/sleep_blocks.sp``,
+       ``doc/qosc_figures.rst``). The sleep_current rows are open
+       (oscillator not built).
    * - R4
      - The upper-knee reference VREF_L = VCM + E - Vgs(knee) falls to -0.02
        to -0.2 V at ss cold with VCM at 0.40 V and E at 80 mV. With VREF_L
@@ -83,7 +93,12 @@ their transconductor part.
        with their best figures.
      - ``bench/primitives/limiter.sp`` VREF margins at five corners, qosc
        row thd_i at ss_cold with VCM at each end of its tolerance
-     - open (limiter not built)
+     - The margins are run by ``bench/qosc/limiter.sp`` at five corners and
+       three sweep points (rows vref_l_margin and vref_h_margin). D1 is
+       240/0.5 in weak inversion, E is 110 mV at ss_cold and VCM 0.426 V.
+       The least VREF_L margin is 11 mV at ss_cold at the top of the sweep,
+       with the reference amplifier's offset in it (third review, D4). THD at
+       both window edges is open (oscillator not built).
    * - R5
      - With the input pair and tail sized at 20 MHz, VCM can be no higher
        than 0.36 V at ss cold at the top of the sweep (Vsg 0.63 V at 31 uA,
@@ -135,7 +150,11 @@ their transconductor part.
        more than 10 uA at ff hot.
      - qosc row startup at ss_cold from the held state, qosc row
        active_current at ff_hot
-     - open (oscillator not built)
+     - VCM comes from a divider of xhigh_po resistors and a follower on
+       ``vbp`` at 0.7 ``ibias`` (``doc/blocks.rst``). ``bench/qosc/vcm.sp``
+       gives 87.5 ns of settling at ss_cold with four transconductor inputs
+       on VCM, and 8.56 uA at ff_hot (rows vcm_settle and vcm_current). The
+       start-up and active-current rows are open (oscillator not built).
    * - R9
      - Halving only the input pair of gm2 lowers the top of the sweep by 10.4
        to 10.7 % at ss_hot, and the fault goes unseen once the margin exceeds
@@ -207,8 +226,13 @@ the shortest run that could be made here showed. The study decks are run with
        in sleep, and needs 1.67 us (1.92 us at tt) to come within 10 mV of
        its final 0.089 V (0.175 V at tt). The charge alone, 1 pF x 0.76 V at
        0.5 uA, takes 1.52 us at ss cold. That is over the 1 us start-up limit
-       before the limiter draws any current. Open (limiter not built),
-       listed in signoff/pending.
+       before the limiter draws any current. With the limiter built, each
+       reference is a current-mirror amplifier with 3 pF
+       (``doc/blocks.rst``). ``bench/qosc/limiter.sp`` loads them with an
+       ideal 20 MHz loop that the limiter alone holds, and wakes them from
+       sleep. They move by 14.6 to 21.1 mV against 10 mV and wake in 293
+       and 301 ns at ss_cold against 100 ns, after three recorded attempts.
+       Both rows are listed in signoff/pending with these figures.
    * - C2
      - The VCM window was worked out for a plain input pair. A linearized
        pair at the top of the sweep carries 87 uA (a 25 uA tail at 20 MHz
@@ -233,7 +257,14 @@ the shortest run that could be made here showed. The study decks are run with
        of each sweep point and finds gm 10 % down at a VCM of 0.585, 0.565
        and 0.525 V (10, 20 and 40 MHz). The window of 0.40 to 0.45 V holds
        at the top of the sweep. The criterion here is the gm of the whole
-       cell, not the saturation of the tail alone.
+       cell, not the saturation of the tail alone. With the limiter and VCM
+       built, the window is recomputed at every corner at the top of the
+       sweep (26 uA) on the bias block: ``bench/qosc/window.sp`` finds the
+       10 % gm loss at 0.515 V at ss_cold, and less the 58 mV of
+       common-source rise the upper edge is 0.457 V. The limiter's edge is
+       0.415 V, so VCM (0.426 V) has 11 mV below and 31 mV above it, not
+       +-25 mV. The windows of every corner are in ``doc/blocks.rst`` and
+       the rows vcm_window_CORNER hold VCM to them.
    * - C3
      - Start-up can pass while the frequency is still settling. A slow PMOS
        bias line that leaves the tail current 10 % low at 0.9 us keeps the
@@ -264,3 +295,97 @@ the shortest run that could be made here showed. The study decks are run with
        circuit is therefore already handled by signoff. The frequency check
        in the final run is open (run20 bench not built), listed in
        signoff/pending.
+
+Third review
+------------
+
+The plan for the bias block, the VCM reference and the limiter changed the
+architecture: the excess target, the retuned transconductor output stage,
+the knee current, the reference amplifiers and their capacitors, the sleep
+levels of ``vcn`` and VREF_H, and the bias wake kick. One reviewer who saw
+only the architecture, the locked specification and a summary of the plan
+worked the cases below by hand and with short ngspice runs of single devices
+and an ideal loop of their own. The severity is the reviewer's, and the
+status says what was done here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 43
+
+   * - ID
+     - Case
+     - Severity
+     - Status
+   * - D1
+     - In an ideal loop with the plan's D1 and D2, THD of I is about 0.23
+       epsilon, not epsilon/8: 2.5 to 2.7 % at 0.11 and 2.9 to 3.2 % at
+       0.134. D2's body at vss gives most of the second harmonic; with its
+       body on its source the reviewer's loop gave 1.94 % at 0.11.
+     - Breaks thd_i where epsilon at 20 MHz exceeds about 0.125.
+     - Open, listed. The excess at 20 MHz runs to 0.126 at ff_hot. D2 and
+       its replica with their bodies on their sources were tried in
+       ``bench/qosc/limiter.sp`` at ss_cold: the move of VREF_H rose from 15
+       to 28 mV and the loop from 368 to 393 mVpp, so the change was not
+       kept. THD is measured by the run20 bench, which is not built.
+   * - D2
+     - THD moves by 0.8 to 1.7 points when both knees shift by 10 to 20 mV
+       against the mean of out_i. The taps come from the divider while VCM
+       passes through the follower, so the follower's offset shifts the
+       knees against VCM.
+     - Risks thd_i and thd_i_mc.
+     - Open, listed. The knee centre against the mean of out_i is not yet a
+       figure.
+   * - D3
+     - With unequal sink and source ratios and equal pair halves, each
+       reference amplifier balances only off zero input, by about nUt ln 3.
+     - Risks thd_i; breaks VREF_L >= 0.08 V.
+     - The pairs are split 1:4 and 2:1 so that both outputs carry the same
+       current at zero input, and two devices return the replica currents.
+       The knees still sit 10 to 35 mV wider than E (``doc/blocks.rst``).
+   * - D4
+     - A D1 replica on an ideal servo at ss_cold gives VREF_L margins of 52,
+       21 and -8 mV at the bottom, 20 MHz point and top; the plan's surplus
+       of 12 mV is the amplifier's offset.
+     - Breaks VREF_L >= 0.08 V at the top at ss_cold.
+     - Holds as stated. The row is met (11 mV) only with the offset in it,
+       which is written in ``doc/blocks.rst``. A native input pair, a capped
+       knee current or the servo of the architecture were proposed and are
+       not tried.
+   * - D5
+     - Wake and ripple of the references miss their limits; the charge per
+       pulse is about 35 fC at 185 mV of peak.
+     - Risks startup and thd_i.
+     - Holds. Missed rows knee_move, vref_l_wake and vref_h_wake, listed
+       with three attempts. A wake kick gated by the replica current is
+       proposed and not tried.
+   * - D6
+     - VCM, its divider and its sleep state were not verified.
+     - Risks startup.
+     - Done: the VCM cell is built and runs at five corners (87.5 ns at
+       ss_cold, 8.56 uA at ff_hot); its sleep state is in
+       ``doc/blocks.rst``.
+   * - D7
+     - At 182 to 188 mV of peak the output stack needs VCM of 0.43 to 0.44 V,
+       above the 0.425 V at ss_cold.
+     - Risks thd_i and thd_q at ss_hot.
+     - Open, listed. The window uses the architecture's output-stack figure.
+   * - D8
+     - D1 and D2 put 0.46 to 0.59 pF of voltage-dependent capacitance on
+       out_i.
+     - Risks tuning_high and thd_i.
+     - Open, listed. Not yet in the node capacitance budget.
+   * - D9
+     - The active current is about 200 uA at tt and 260 uA at the ss_hot
+       trim by estimate.
+     - Risks active_current.
+     - Open, listed.
+   * - D10
+     - The shared cut switch of the reference amplifiers, 4 um wide, drops
+       several mV at the top of the sweep, out of VREF_L's margin.
+     - Minor.
+     - Done: the switch is 16 um wide.
+   * - D11
+     - A bias line within 5 mV is a tail current within 16 to 21 %.
+     - Minor.
+     - Open, listed. The wake is still stated as line voltage.
+

@@ -700,6 +700,148 @@ test sizing_stops_on_unreachable_target {
         {cannot read 'tt       gmid_pfet_l0p35_i10n_per_um'}
 }
 
+# size.tcl on the device table with stand-in transconductor and limiter tables
+proc excess_run {case char limiter} {
+    set out [file join $::work params_$case.tcl]
+    lassign [run tclsh sizing/size.tcl sizing/devices.tbl $out epsilon=0.08 char=$char limiter=$limiter] status output
+    return [list $status $output $out]
+}
+
+# ibias, 2 Omega/omega_z, 4/A0, G_L0/gm and epsilon of each corner and point printed
+proc excess_rows {output} {
+    set rows {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+)\s+(bottom|20mhz|top)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> corner point ibias phase loss limiter epsilon]} {
+            dict set rows $corner $point [list $ibias $phase $loss $limiter $epsilon]
+        }
+    }
+    return $rows
+}
+
+proc excess_least {case output} {
+    check {[regexp -line {^least epsilon (\S+) at (\S+) (\S+) } $output -> epsilon corner point]} \
+        "$case: no least epsilon in '$output'"
+    return [list $epsilon $corner $point]
+}
+
+# tt 20 MHz point of tests/cases/excess_char.tbl and excess_limiter.tbl, by hand: 8 uA
+# is the log midpoint of the 4 and 16 uA rows, so each column is the mean of the two
+#   gm = (100 + 151.3274) / 2 = 125.6637 uS, 2 pi 20 MHz x 1 pF
+#   2 Omega/omega_z = 2 x 20 MHz / ((200 + 300) / 2 MHz) = 0.16
+#   4/A0 = 4 x (1.5133 + 3.5133) / 2 / 125.6637 = 0.08
+#   G_L0/gm = (4.0265 + 6.0265) / 2 / 125.6637 = 0.04
+#   r3 - r4 = 0.08 - 0.16 + 0.08 + 0.04 = 0.04, so r4 = 0.1, r3 = 0.14, gm3 = 17.59 uS,
+#   gm4 = 12.57 uS and epsilon = 0.08
+# without G_L0 r3 would be 0.10; with the phase term doubled r4 would be 0.22, with
+# 4/A0 doubled r3 would be 0.22 and with G_L0/gm doubled 0.18
+# sweep: fosc 10 MHz at 4^((10 - 6.3662) / 9.5493) = 1.6945 uA, 0.8 x that is 1.3556,
+# so 1.3 uA; 40 MHz at 16 x 4^((40 - 24.0845) / 39.5775) = 27.94 uA, 1.1 x that is
+# 30.73, so 31.0 uA
+test sizing_excess_known_answer {
+    lassign [excess_run known tests/cases/excess_char.tbl tests/cases/excess_limiter.tbl] status output out
+    check {$status == 0} "known: size.tcl failed: $output"
+    set found [figures $output]
+    foreach {name expected} {r3 0.14 r4 0.1} {
+        set value [figure $found $name known]
+        check {[near_pct $value $expected 1]} "known: printed $name = $value, expected $expected"
+    }
+    set rows [excess_rows $output]
+    check {[dict exists $rows tt 20mhz]} "known: no tt 20mhz row in '$output'"
+    lassign [dict get $rows tt 20mhz] ibias phase loss limiter epsilon
+    foreach {name value expected} [list ibias_ua $ibias 8.0 2Omega/wz $phase 0.16 4/A0 $loss 0.08 \
+            GL0/gm $limiter 0.04 epsilon $epsilon 0.08] {
+        check {[near_pct $value $expected 1]} "known: tt 20mhz $name = $value, expected $expected"
+    }
+    set params [sizing_params $out qosc]
+    check {[dict exists $params knee_fraction]} "known: $out has no qosc knee_fraction"
+    set knee_ua [expr {[dict get $params knee_fraction] * 8.0}]
+    foreach {name expected} [list epsilon_target 0.08 r3 0.14 r4 0.1 gm3_us 17.59 gm4_us 12.57 ibias20_ua 8.0 \
+            ibias_low_ua 1.3 ibias_high_ua 31.0 knee_ua $knee_ua] {
+        check {[dict exists $params $name]} "known: $out has no qosc $name"
+        set value [dict get $params $name]
+        check {[near_pct $value $expected 1]} "known: $out has $name $value, expected $expected"
+    }
+}
+
+# excess_limiter_ss_hot.tbl adds 0.010 gm to gl0 at ss_hot and 0.005 gm at ff_cold,
+# which takes as much off epsilon at every point: least 0.0700 at ss_hot 20mhz, ahead
+# of ff_cold's 0.0750. excess_limiter_ff_cold.tbl adds 0.005 gm at ss_hot and 0.025 gm
+# at ff_cold on the 1 and 4 uA rows only, so the ff_cold bottom (1.3 uA, 0.0929 at tt)
+# falls to 0.0679 and its 20 MHz point by 0.025 x 100 / 2 / 125.66 to 0.0701, behind
+# ss_hot's 0.0750
+test sizing_excess_least_in_either_order {
+    foreach {case least corner point} {
+        ss_hot 0.0700 ss_hot 20mhz
+        ff_cold 0.0679 ff_cold bottom
+    } {
+        lassign [excess_run least_$case tests/cases/excess_char.tbl tests/cases/excess_limiter_$case.tbl] \
+            status output out
+        check {$status == 0} "$case: size.tcl failed: $output"
+        lassign [excess_least $case $output] printed_epsilon printed_corner printed_point
+        check {$printed_corner eq $corner && $printed_point eq $point} \
+            "$case: least printed at $printed_corner $printed_point, expected $corner $point"
+        check {[near_pct $printed_epsilon $least 1]} "$case: least printed $printed_epsilon, expected $least"
+        set params [sizing_params $out qosc]
+        foreach name {epsilon_least epsilon_least_corner epsilon_least_point} {
+            check {[dict exists $params $name]} "$case: $out has no qosc $name"
+        }
+        check {[near_pct [dict get $params epsilon_least] $least 1]} \
+            "$case: $out has epsilon_least [dict get $params epsilon_least], expected $least"
+        check {[dict get $params epsilon_least_corner] eq $corner && [dict get $params epsilon_least_point] eq $point} \
+            "$case: $out names [dict get $params epsilon_least_corner] [dict get $params epsilon_least_point], expected $corner $point"
+    }
+}
+
+test sizing_excess_refuses_bad_tables {
+    set char tests/cases/excess_char.tbl
+    set limiter tests/cases/excess_limiter.tbl
+    set text [slurp $limiter]
+    regsub -all -line {^ff_hot .*\n} [slurp $char] "" no_ff_hot
+    spit [file join $::work excess_no_ff_hot.tbl] $no_ff_hot
+    spit [file join $::work excess_no_gl0.tbl] [string map {gl0_us gl_us} $text]
+    spit [file join $::work excess_twice.tbl] "$text[lindex [regexp -inline -line {^tt .*$} $text] 0]\n"
+    regsub -line {^ss_cold +64 } $text "ss_cold  32 " other_grid
+    spit [file join $::work excess_other_grid.tbl] $other_grid
+
+    foreach {case tables message} [list \
+        missing_char [list tests/cases/no_such_char.tbl $limiter] \
+            {tests/cases/no_such_char.tbl: no transconductor characterisation table} \
+        garbled_char [list tests/cases/excess_char_garbled.tbl $limiter] \
+            {tests/cases/excess_char_garbled.tbl: g0_us '3.51x27' in 'tt       16 64 151.327412 3.51x27} \
+        missing_limiter [list $char tests/cases/no_such_limiter.tbl] \
+            {tests/cases/no_such_limiter.tbl: no limiter rest-conductance table} \
+        missing_corner [list $::work/excess_no_ff_hot.tbl $limiter] {excess_no_ff_hot.tbl: no rows of corner ff_hot} \
+        missing_column [list $char $::work/excess_no_gl0.tbl] {excess_no_gl0.tbl: no column gl0_us} \
+        duplicate_row [list $char $::work/excess_twice.tbl] {excess_twice.tbl: two rows of tt at 1.0 uA} \
+        other_grid [list $char $::work/excess_other_grid.tbl] {the ibias grid of ss_cold differs} \
+    ] {
+        set out [file join $::work params_$case.tcl]
+        lassign $tables char_table limiter_table
+        sizing_refused $case [list sizing/devices.tbl $out char=$char_table limiter=$limiter_table] $out $message
+    }
+}
+
+# excess_limiter_0p064.tbl and 0p066.tbl add 0.016 and 0.014 gm to gl0 at ss_hot, so
+# its 20 MHz point falls from the tt 0.080 to 0.064 and to 0.066
+test sizing_excess_floor {
+    set char tests/cases/excess_char.tbl
+    set out [file join $::work params_0p064.tcl]
+    sizing_refused least_0p064 [list sizing/devices.tbl $out epsilon=0.08 char=$char limiter=tests/cases/excess_limiter_0p064.tbl] \
+        $out {net excess 0.0640 at ss_hot 20mhz (ibias 8.000 uA) is under the least allowed, 0.065}
+
+    lassign [excess_run 0p066 $char tests/cases/excess_limiter_0p066.tbl] status output out
+    check {$status == 0 && [file exists $out]} "least_0p066: size.tcl wrote no file: $output"
+    lassign [excess_least least_0p066 $output] epsilon corner point
+    check {$corner eq "ss_hot" && $point eq "20mhz" && [near_pct $epsilon 0.066 1]} \
+        "least_0p066: least printed $epsilon at $corner $point, expected 0.066 at ss_hot 20mhz"
+    set params [sizing_params $out qosc]
+    foreach {name expected} {r3 0.14 r4 0.1 gm3_us 17.59 gm4_us 12.57 epsilon_least 0.066} {
+        check {[dict exists $params $name]} "least_0p066: $out has no qosc $name"
+        set value [dict get $params $name]
+        check {[near_pct $value $expected 1]} "least_0p066: $out has $name $value, expected $expected"
+    }
+}
+
 # the sizing role of each device, as drawn in design/ota.sch and design/ota_bias.sch
 set device_roles {
     ota {
@@ -711,12 +853,12 @@ set device_roles {
     }
 }
 
-# the variables of namespace ota in a parameter file, read in a safe interpreter
-proc sizing_params {path} {
+# the variables of a namespace of a parameter file, read in a safe interpreter
+proc sizing_params {path {space ota}} {
     set child [interp create -safe]
     $child eval [slurp $path]
     set params {}
-    foreach name [$child eval {info vars ota::*}] {
+    foreach name [$child eval [list info vars ${space}::*]] {
         dict set params [namespace tail $name] [$child eval [list set $name]]
     }
     interp delete $child
@@ -777,6 +919,146 @@ test ota_netlists_follow_params {
     regsub -line {^XS2 .*\n\+.*\n} $text "" fewer
     check {$fewer ne $text} "no XS2 in build/netlist/ota.spice"
     check {[llength [size_problems ota $fewer $params]] > 0} "a netlist without XS2 matched"
+}
+
+# benches of the blocks around the transconductors, on stand-in cells
+
+# every value printed under a name, in order
+proc figure_values {output name} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\[-+0-9.eE\]+)\\s*\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+# a bench of bench/qosc at tt on the stand-ins, each case in its own folder
+proc qosc_bench {bench name cells {deck_map {}}} {
+    set deck [file join $::work tests_$name.sp]
+    spit $deck [string map $deck_map [slurp bench/qosc/$bench.sp]]
+    lassign [run tclsh bench/run.tcl $deck tt {*}$cells] status output
+    spit [file join $::work $name.out] $output
+    if {$status != 0} {
+        set problems [lsearch -all -inline -regexp [split $output \n] {(?i)error|no such|cannot}]
+        append output \n [join [lrange $problems 0 4] \n]
+    }
+    return [list $status $output]
+}
+
+proc stand_ins {name values} {
+    return [list [cell_file ${name}_bias bias_ideal] [cell_file ${name}_ota ota_ideal {@OFFSET@ 0 @RO@ 1g}] \
+        [cell_file ${name}_vcm vcm_ideal $values] [cell_file ${name}_limiter limiter_ideal $values]]
+}
+
+proc sweep_param {name} {
+    if {![regexp "\\.param $name = (\[-+0-9.eE\]+)" [slurp sizing/params.spice] -> value]} {
+        fail "sizing/params.spice has no $name"
+    }
+    return $value
+}
+
+# at tt the taps are 0.447368 V and 0.115789 V either side; the stand-in's knees
+# sit 30 mV x ln(knee current / 1 uA) beyond the taps, its references 0.30 V inside
+test limiter_bench_known_answer {
+    lassign [qosc_bench limiter limiter_known [stand_ins limiter_known {@TAU@ 0.1n @MOVE_L@ 12m @MOVE_H@ 7m}]] \
+        status output
+    check {$status == 0} "limiter.sp failed: [lindex [split $output \n] end]"
+    set fraction [sweep_param knee_fraction]
+    set currents [list [expr {[sweep_param ibias_low_ua] * 1e-6}] [expr {20 * 2 * 3.141592653589793 * 1e-6 / 10}] \
+        [expr {[sweep_param ibias_high_ua] * 1e-6}]]
+    set e_mv [expr {1200 * 0.11 / 1.14}]
+    foreach {name expected} [list vref_l_margin_mv [expr {(1.2 * 0.535 / 1.14 - 0.30 - 0.08) * 1000}] \
+            vref_h_margin_mv [expr {(1.2 - 0.1 - 1.2 * 0.315 / 1.14 - 0.30) * 1000}] \
+            gl0_us [expr {2 * exp(-$e_mv / 30.0) / 0.03}]] {
+        set values [figure_values $output $name]
+        check {[llength $values] == 3} "$name printed [llength $values] times, not at three points"
+        foreach value $values {
+            check {[near_pct $value $expected 1]} "$name = $value, expected $expected"
+        }
+    }
+    foreach name {knee_hi_mv knee_lo_mv} {
+        set values [figure_values $output $name]
+        check {[llength $values] == 3} "$name printed [llength $values] times, not at three points"
+        foreach value $values current $currents {
+            set expected [expr {$e_mv + 30 * log($fraction * $current / 1e-6)}]
+            check {[near $value $expected 0.5]} "$name = $value mV at ibias $current, expected $expected"
+        }
+    }
+    set found [figures $output]
+    foreach {name expected} {vref_l_move_mv 12 vref_h_move_mv 7 knee_move_mv 12} {
+        set value [figure $found $name known]
+        check {[near_pct $value $expected 2]} "$name = $value, expected $expected"
+    }
+}
+
+test limiter_bench_move_in_either_order {
+    lassign [qosc_bench limiter limiter_order [stand_ins limiter_order {@TAU@ 0.1n @MOVE_L@ 7m @MOVE_H@ 12m}]] \
+        status output
+    check {$status == 0} "limiter.sp failed: [lindex [split $output \n] end]"
+    set found [figures $output]
+    foreach {name expected} {vref_l_move_mv 7 vref_h_move_mv 12 knee_move_mv 12} {
+        set value [figure $found $name order]
+        check {[near_pct $value $expected 2]} "$name = $value, expected $expected"
+    }
+}
+
+# wake through tau from 0.9 V to 0.2632 V (vref_l) and from 1.2 V to 0.6316 V
+# (vref_h) at en's half-way point, 20.5 ns: tau ln(swing / 10 mV) + 0.5 ns
+test limiter_bench_wake_known_answer {
+    foreach tau {10 23.9 24.1} {
+        lassign [qosc_bench limiter limiter_wake_$tau [stand_ins limiter_wake_$tau [list @TAU@ ${tau}n @MOVE_L@ 0 @MOVE_H@ 0]]] \
+            status output
+        check {$status == 0} "tau $tau ns: limiter.sp failed: [lindex [split $output \n] end]"
+        set found [figures $output]
+        foreach {name swing} [list vref_l_wake_ns [expr {0.9 - 1.2 * 0.535 / 1.14 + 0.30}] \
+                vref_h_wake_ns [expr {1.2 - 1.2 * 0.315 / 1.14 - 0.30}]] {
+            set expected [expr {$tau * log($swing / 0.01) + 0.5}]
+            set value [figure $found $name wake_$tau]
+            check {[near $value $expected 1]} "tau $tau ns: $name = $value, expected $expected"
+        }
+    }
+}
+
+test limiter_bench_refuses_missing_sweep {
+    lassign [qosc_bench limiter limiter_no_sweep [stand_ins limiter_no_sweep {@TAU@ 0.1n @MOVE_L@ 0 @MOVE_H@ 0}] \
+        [list sizing/params.spice sizing/no_such_params.spice]] status output
+    set found [figures $output]
+    check {$status != 0 || [dict size $found] == 0} "limiter.sp without its sweep printed [dict keys $found]"
+}
+
+# the stand-in VCM starts at vdd and settles through tau to 0.447368 V at tt,
+# switching at en's half-way point, so settle_ns = tau ln(0.752632 / 5 mV)
+test vcm_bench_known_answer {
+    foreach tau {10 19.86 20.06} {
+        set name vcm_known_$tau
+        lassign [qosc_bench vcm $name [list [cell_file ${name}_bias bias_ideal] \
+            [cell_file ${name}_ota ota_ideal {@OFFSET@ 0 @RO@ 1g}] [cell_file ${name}_vcm vcm_ideal [list @TAU@ ${tau}n]]]] \
+            status output
+        check {$status == 0} "tau $tau ns: vcm.sp failed: [lindex [split $output \n] end]"
+        set found [figures $output]
+        set expected [expr {$tau * log((1.2 - 1.2 * 0.425 / 1.14) / 0.005)}]
+        foreach {figure_name value} [list vcm_v [expr {1.2 * 0.425 / 1.14}] e_mv [expr {1200 * 0.11 / 1.14}] \
+                settle_ns $expected] {
+            set printed [figure $found $figure_name $name]
+            check {[near $printed $value [expr {max(abs($value) * 0.002, 0.3)}]]} \
+                "tau $tau ns: $figure_name = $printed, expected $value"
+        }
+    }
+}
+
+test sleep_blocks_adds_up {
+    lassign [run tclsh bench/run.tcl bench/qosc/sleep_blocks.sp ff_hot build/netlist/bias.spice \
+        build/netlist/vcm.spice build/netlist/limiter.spice] status output
+    check {$status == 0} "sleep_blocks.sp at ff_hot failed: $output"
+    set found [figures $output]
+    foreach name {sleep_bias_na sleep_vcm_na sleep_limiter_na sleep_blocks_na} {
+        set $name [figure $found $name sleep]
+        check {[set $name] > 0} "$name = [set $name] nA, not a positive current"
+    }
+    set sum [expr {$sleep_bias_na + $sleep_vcm_na + $sleep_limiter_na}]
+    check {[near_pct $sleep_blocks_na $sum 20]} "together $sleep_blocks_na nA against $sum nA for the three alone"
 }
 
 # transconductor in sleep and the figure tables

@@ -8,9 +8,13 @@ set target = $&value
 let value = v(fosc_node)
 set fosc_mhz = $&value
 
-* gm rises with ibias: bisection in log ibias between 0.2 and 100 uA
+* gm rises with ibias: bisection in log ibias between 0.2 uA and the ceiling,
+* 100 uA unless the deck sets search_ceiling
 set low = 0.2e-6
 set high = 100e-6
+if $?search_ceiling
+  set high = $search_ceiling
+end
 alter ibias = $high
 dc Vin -1m 1m 1m
 let slope = (i(vout)[2] - i(vout)[0]) / 2e-3

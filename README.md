@@ -2,7 +2,7 @@
 
 tailcellkit is a set of SKY130 analog layout primitives, written as Magic Tcl procedures that draw a cell and write its SPICE subcircuit from the same parameters, and a duty-cycled OTA-C quadrature oscillator (qosc) built from them. The oscillator is meant for a sensor interface that wakes a quadrature reference, lets it settle, measures and puts it back to sleep many times a second. Its limits are the locked files under `signoff/`.
 
-The common-centroid differential pair and the ratioed current mirror are built, with their grids, benches and sign-off. The folded-cascode transconductor (`ota`) and its bias cell are built at schematic level, sized by `sizing/size.tcl` and characterised over the tuning range at five corners (`doc/ota.rst`); their layout is not drawn yet. The oscillator and the other primitives are not built yet, and every row, cell, view and fault still missing is listed in `signoff/pending`.
+The common-centroid differential pair and the ratioed current mirror are built, with their grids, benches and sign-off. The folded-cascode transconductor (`ota`) and its bias cell are built at schematic level, sized by `sizing/size.tcl` and characterised over the tuning range at five corners (`doc/ota.rst`). The oscillator's bias block, VCM reference and limiter with its references are built at schematic level, with their benches and the loop's excess in the sizing (`doc/blocks.rst`). No layout of these cells is drawn yet. The oscillator itself and the other primitives are not built yet, and every row, cell, view and fault still missing is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -32,7 +32,7 @@ Versions as found on the build machine.
 | ngspice | 45 | benches |
 | Tcl | 8.6.16 | netlist writers, tests, cell list |
 | SKY130 PDK | sky130A under `$PDK_ROOT` | devices, models, rule decks |
-| xschem | 3.4.7 | schematics of the transconductor and its bias (`design/`), netlisted in batch by `make` |
+| xschem | 3.4.7 | schematics of the transconductor, the bias block, the VCM reference and the limiter (`design/`), netlisted in batch by `make` |
 | OpenVAF | OpenVAF-reloaded (`openvaf`) | the Verilog-A model of the oscillator (not written yet) |
 
 The specification names OpenVAF and xschem. This machine serves OpenVAF as the OpenVAF-reloaded fork, installed as `openvaf` and `openvaf-r`, and xschem as version 3.4.7.
@@ -43,10 +43,10 @@ The specification names OpenVAF and xschem. This machine serves OpenVAF as the O
 |---|---|
 | `layout/` | one Magic Tcl file per primitive, the shared row drawing and the build drivers |
 | `bench/` | ngspice decks per block, `bench/run.tcl` (a deck at one corner of `signoff/corners.toml`); `bench/study/` and `bench/ota/study/` hold study decks |
-| `sizing/` | `devices.tcl`, `size.tcl` and `char.tcl`, and the files they generate: `devices.tbl`, `params.tcl`, `ota_char.tbl` |
-| `checks/` | `spec_table.tcl`, which writes the figure tables of the documents from signoff's values (`make tables`) |
+| `sizing/` | `devices.tcl`, `size.tcl` (with `blocks.tcl` and `excess.tcl`) and `char.tcl`, and the files they generate: `devices.tbl`, `params.tcl`, `params.spice`, `ota_char.tbl`, `limiter.tbl` |
+| `checks/` | `spec_table.tcl` and `excess_table.tcl`, which write the figure tables of the documents from signoff's values and from the sizing (`make tables`) |
 | `signoff/` | the three configurations, the locked copies and `pending` |
-| `doc/` | reference manual of the primitives and the transconductor, linearization comparison, design review table |
+| `doc/` | reference manual of the primitives, the transconductor and the blocks around it, linearization comparison, design review table |
 | `tests/` | `run.tcl`, `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere), `faults/` (patches) |
-| `design/` | xschem schematics and symbols, typed out by `design/ota_sch.tcl` |
+| `design/` | xschem schematics and symbols, typed out by the `*_sch.tcl` generators with the procedures of `design/xschem.tcl` |
 | `build/` | everything built, never committed |
