@@ -6,7 +6,8 @@
 Ven en 0 dc {vdd} pwl(0 0 20n 0 21n {vdd})
 .include $ROOT/bench/qosc/held.inc
 Xvcm vdd 0 en enb vbp vcm vhi vlo vcm
-Xlim vdd 0 en vbp vhi vlo oi limiter
+Vlimiter vdd vdd_limiter 0
+Xlim vdd_limiter 0 en vbp vhi vlo oi limiter
 
 * out_i held on vcm through Vo, or released into an ideal 20 MHz loop of 1 pF
 * nodes with the design's net excess, which the limiter alone holds back
@@ -64,7 +65,8 @@ foreach current $ibias_low $ibias20 $ibias_high
   let vref_h_v = vref_h
   let vref_l_margin_mv = (vref_l - 0.08) * 1000
   let vref_h_margin_mv = ($vdd_v - 0.1 - vref_h) * 1000
-  print vref_l_v vref_h_v vref_l_margin_mv vref_h_margin_mv
+  let limiter_ua = i(vlimiter) * 1e6
+  print vref_l_v vref_h_v vref_l_margin_mv vref_h_margin_mv limiter_ua
 
   dc Vo -1m 1m 1m
   let gl0_us = (i(vo)[0] - i(vo)[2]) / (v(oi)[2] - v(oi)[0]) * 1e6
