@@ -150,12 +150,18 @@ Currents
      - ``ibias``/10
    * - each reference amplifier's tail
      - ``ibias``/5
-   * - each reference amplifier's output stage at balance
-     - about 3.2 ``ibias``/5
+   * - each reference amplifier's sink and source at balance
+     - 0.64 ``ibias``
+   * - limiter with both references, from vdd
+     - about 3.2 ``ibias``
 
-With ``ibias`` about 8.2 uA at the tt 20 MHz point, the limiter and its
-references draw about 15 uA and the VCM reference 6.7 uA (8.56 uA at ff_hot,
-``bench/qosc/vcm.sp``).
+At the 20 MHz point the limiter and its references draw 26.6 uA at tt
+(``ibias`` 8.24 uA), 29.3 uA at ss_hot and 31.5 uA at ff_hot, and 72 to
+86 uA at the top of the sweep. The VCM reference draws 6.7 uA at tt and
+8.56 uA at ff_hot. Both are from ``signoff run signoff/qosc.toml`` on commit
+d3adbcd. With two transconductors at 8 ``ibias`` each, gm3 and gm4 at 0.31 of
+one, and the bias block at about 3 ``ibias``, the oscillator would draw about
+240 uA at the ss_hot 20 MHz point, which is an estimate, not a run.
 
 Sleep and wake
 --------------
@@ -280,8 +286,7 @@ edge is the common mode at which a transconductor on the bias block loses
 
 The edges and the VCM levels are from runs of ``bench/qosc/limiter.sp``,
 ``bench/qosc/window.sp`` and ``bench/qosc/vcm.sp`` at each corner with
-``tclsh bench/run.tcl`` on the schematic netlists of this commit's parent
-tree. The rows ``vcm_window_CORNER`` of ``signoff/qosc.toml`` hold VCM to
+``tclsh bench/run.tcl`` on the schematic netlists of commit 8f999c0. The rows ``vcm_window_CORNER`` of ``signoff/qosc.toml`` hold VCM to
 them. At ss_cold the lower edge is the limiter's: VREF_L keeps 11 mV of
 margin at the top of the sweep, with its amplifier's offset in it (see the
 weaknesses below).
@@ -332,9 +337,10 @@ Benches and figures
      - ``bench/qosc/sleep_blocks.sp``
      - supply current in sleep of each cell alone and of the three together
 
-The figures of the last ``signoff run signoff/qosc.toml`` are in
+The figures of ``signoff run signoff/qosc.toml`` on commit d3adbcd are in
 ``doc/qosc_figures.rst``, written by ``checks/spec_table.tcl`` (``make
-tables``).
+tables``), with the rows that have no limit (knees, G_L0, the loop's
+amplitude, the limiter's current and the sleep current of each cell).
 
 Attempts on the references
 --------------------------
@@ -382,7 +388,7 @@ Known weaknesses
 ----------------
 
 - VREF_L's margin at the top of the sweep at ss_cold (11 mV) holds because
-  its amplifier sits about 15 to 25 mV off balance. The knees are 10 to
+  its amplifier sits about 10 to 20 mV off balance. The knees are 10 to
   35 mV wider than E for the same reason. A single D1 replica on an ideal
   servo at the same current gives -8 mV (third review, D4).
 - The knee currents are nominal ``ibias``/10; mirrors keep 4 um fingers

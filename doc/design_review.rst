@@ -36,7 +36,7 @@ and R1 to R5 and R8 name the runs that now cover their part.
      - The knee current is ``ibias``/10, mirrored on ``vbp``. G_L0 is taken
        from ``bench/qosc/limiter_char.sp`` at every corner into
        ``sizing/limiter.tbl``, and ``sizing/size.tcl`` adds G_L0/gm to the
-       excess (0.001 to 0.022 of gm). ``bench/qosc/limiter.sp`` prints the
+       excess (0.003 to 0.024 of gm). ``bench/qosc/limiter.sp`` prints the
        knees and G_L0 at three sweep points (``signoff run
        signoff/qosc.toml``). The least excess is 0.0715 (ss_hot, top of the
        sweep). The small-start transient and the start-up rows are open
@@ -54,9 +54,10 @@ and R1 to R5 and R8 name the runs that now cover their part.
        quadrature_mc
      - The top mirror is at L = 0.35 um. The phase pole is run by
        ``signoff run signoff/ota.toml`` (``bench/ota/ac.sp``) at five
-       corners and 10, 20 and 40 MHz on the schematic. It is 374 to
-       890 MHz at 20 MHz and 201 to 512 MHz at 10 MHz, so five points miss
-       the 500 MHz target (listed). The quadrature rows are open
+       corners and 10, 20 and 40 MHz on the schematic. On commit 8f999c0,
+       with the NMOS cascodes widened for the top of the sweep, it is 173
+       to 987 MHz, and nine points miss the 500 MHz target, the lowest at
+       10 MHz and the hot corners (listed). The quadrature rows are open
        (oscillator not built).
    * - R3
      - An output held at vss in sleep opens a path through the top mirror.
@@ -113,9 +114,9 @@ and R1 to R5 and R8 name the runs that now cover their part.
      - The input stage is a multi-tanh doublet (``doc/ota_linearity.rst``).
        ``bench/ota/linearity.sp`` keeps gm at +-100 mV within 10 % of its
        small-signal value at every corner and sweep point except ss_cold at
-       40 MHz, where it falls by 15.4 % (listed). Each tail half is
-       160/1 um, and the swing row is met (390 mV or more) on the
-       schematic. tuning_high is open (oscillator not built).
+       40 MHz, where it falls by 14.5 % (commit 8f999c0). Each tail half is
+       160/1 um. The swing target is missed at ss_hot at 40 MHz (245 mV,
+       listed). tuning_high is open (oscillator not built).
    * - R6
      - The tune bench reports 8.2 MHz from a decaying loop (the kick still
        ringing in a 1.5 us window). The same window is too short to hold a

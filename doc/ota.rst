@@ -15,9 +15,13 @@ The cascode gates come from the bias cell ``ota_bias``. It takes the host's
 ``ibias`` into an NMOS diode, mirrors it to a PMOS diode that is half a tail
 device, and feeds from that diode the sink replica and the NMOS cascode bias.
 Each cascode bias is a self-cascode stack: a replica of the cascode over a
-replica of the device below it, narrowed four times, so that the lower device
-of each branch sits near the edge of saturation as the bias moves over the
-tuning sweep. The PMOS cascode bias gets its current from a second NMOS mirror
+replica of the device below it, narrowed so that the lower device of each
+branch sits near the edge of saturation as the bias moves over the tuning
+sweep. The mirror's replica is narrowed twelve times (to the 0.42 um floor,
+about nine) and the sink's twice. Both were first four times, which left the
+top mirror in triode at ff_hot and the output cascode in triode at the top of
+the sweep at the hot corners, where the output conductance rose to 16 to
+24 uS. The PMOS cascode bias gets its current from a second NMOS mirror
 of ``ibias``.
 
 The schematics are ``design/ota.sch`` and ``design/ota_bias.sch``, typed out
@@ -97,11 +101,11 @@ Bias currents
    * - supply of ``ota_bias``, ``ibias`` included
      - about 4 ibias
 
-The tail current for a 20 MHz loop with 1 pF at each node is about 31 uA at tt
-(ibias 7.72 uA, supply 93.4 uA with the bias cell), from ``signoff run
-signoff/ota.toml`` on commit 6eeae49. Two such transconductors draw about
-124 uA without their bias cells, over the 2 x 50 uA that the budget gives gm1
-and gm2. With its bias cell one transconductor draws 105.3 uA at ss_hot.
+The tail current for a 20 MHz loop with 1 pF at each node is about 33 uA at tt
+(ibias 8.28 uA, supply 97.8 uA with the bias cell), from ``signoff run
+signoff/ota.toml`` on commit 8f999c0. Two such transconductors draw about
+132 uA without their bias cells, over the 2 x 50 uA that the budget gives gm1
+and gm2. With its bias cell one transconductor draws 110.7 uA at ss_hot.
 
 Sizing
 ------
@@ -111,7 +115,8 @@ sizes the doublet at 0.3 uA per um of pair width at tt. The tail follows from
 the doublet's efficiency, sech^2(ln 5 / 2) = 0.554 of a plain pair at the same
 current, and the pfet's gm/Id at that density. The tail halves are sized for
 0.35 uA per um at the top of the sweep (3.5 times the 20 MHz current), the
-sinks and folded branches at 1 to 2 uA per um. The script stops, and writes
+sinks at 2 uA per um, the NMOS cascodes at 0.5 and the top mirror and PMOS
+cascodes at 1 uA per um. The script stops, and writes
 nothing, when the tail current exceeds what the 300 uA active-current limit
 leaves for one of gm1 and gm2 (41.8 uA: the limit at the ss_hot trim factor of
 1.32, less about 60 uA for gm3, gm4 and the bias, shared by two
@@ -130,7 +135,7 @@ schematic netlists, at five corners and at the bias of a 10, 20 and 40 MHz
 loop. The full table is ``doc/ota_figures.rst``, written by
 ``checks/spec_table.tcl`` from that run's ``spec/values.csv`` (``make
 tables``). The extracted column stays empty until the layout is drawn. The
-worst figures of the run on commit 6eeae49 are below.
+worst figures of the run on commit 8f999c0 are below.
 
 .. list-table::
    :header-rows: 1
@@ -145,27 +150,27 @@ worst figures of the run on commit 6eeae49 are below.
      - ss_cold, 40 MHz
    * - dc_gain (stretch)
      - at least 30 dB
-     - 24.1 dB, missed
-     - ff_hot, 40 MHz
+     - 31.5 dB
+     - ss_hot, 40 MHz
    * - phase_pole (stretch)
      - at least 500 MHz
-     - 201 MHz, missed
+     - 173 MHz, missed
      - ff_hot, 10 MHz
    * - output_swing (stretch)
      - at least 300 mV
-     - 390 mV
+     - 245 mV, missed
      - ss_hot, 40 MHz
    * - offset_sigma (stretch)
      - none
-     - 10.4 mV
+     - 10.6 mV
      - tt, 20 MHz, 30 samples
 
-The phase pole is under 500 MHz at 10 MHz at four corners and at ff_hot at
-20 MHz. The lag at the loop frequency is what the quadrature budget needs, and
-at 10 MHz the lag is 1.8 to 2.9 deg because the folding nodes and the mirror
-slow down with the current. The DC gain falls at 40 MHz at the hot corners,
-where the top of the sweep pushes the sinks and the mirror towards the edge of
-saturation.
+The phase pole is under 500 MHz at nine of the fifteen points, the lowest at
+10 MHz and at the hot corners. The wider NMOS cascodes load the folding nodes,
+and the folding nodes and the mirror slow down with the current. The lag at
+the loop frequency is what the quadrature budget needs. The output swing
+misses its target at ss_hot at 40 MHz, where the output falls only 75 mV
+below VCM before gm drops by 10 %.
 
 Definitions
 -----------
@@ -218,8 +223,9 @@ bench whose target gm is not reached at 100 uA prints an error and no figure.
      - ``bench/ota/sleep.sp``
      - supply current in sleep with the output held at vdd and at vss
 
-The swing is asymmetric. At 40 MHz the lower side is only 55 to 65 mV below
-VCM at tt, ss_hot and ff_hot, against 330 to 435 mV above it.
+The swing is asymmetric. At 40 MHz the lower side is 75 to 175 mV below VCM,
+against 170 to 350 mV above it (``bench/ota/swing.sp`` in the run on commit
+8f999c0).
 
 Linearity and common-mode window
 --------------------------------
@@ -227,9 +233,9 @@ Linearity and common-mode window
 The comparison of the input stages is in ``doc/ota_linearity.rst``. With
 the doublet, the incremental gm at +-100 mV stays within 10 % of its
 small-signal value at every corner and sweep point but one. At ss_cold and
-40 MHz it falls by 15.4 %, over the 15 % limit (``tclsh bench/run.tcl
+40 MHz it falls by 14.5 %, inside the 15 % limit (``tclsh bench/run.tcl
 bench/ota/linearity.sp ss_cold fosc=40 build/netlist/ota.spice
-build/netlist/ota_bias.spice``). This miss is listed in ``signoff/pending``.
+build/netlist/ota_bias.spice`` on commit 8f999c0).
 
 At ss_cold the gm falls by 10 % once VCM rises to 0.585, 0.565 and 0.525 V at
 10, 20 and 40 MHz (``bench/ota/vcm_window.sp``), and holds down to the end of
@@ -242,7 +248,9 @@ Sleep
 
 In sleep the PMOS bias lines are at vdd, the NMOS bias lines at vss and both
 inputs at vdd. The figures are from ``tclsh bench/run.tcl bench/ota/sleep.sp
-CORNER build/netlist/ota.spice`` on commit 6eeae49.
+CORNER build/netlist/ota.spice`` on commit 8f999c0. In the oscillator the bias
+block holds the NMOS cascode line at vdd instead (``doc/blocks.rst``); every
+branch still ends in a sink whose gate is at vss.
 
 .. list-table::
    :header-rows: 1
@@ -252,18 +260,18 @@ CORNER build/netlist/ota.spice`` on commit 6eeae49.
      - Output at vss (nA)
    * - tt
      - 0.024
-     - 3.56
+     - 3.57
    * - ss_cold
      - 0.0033
      - 0.0068
    * - ss_hot
-     - 0.22
-     - 9.78
+     - 0.23
+     - 9.93
    * - ff_cold
      - 0.0077
      - 0.40
    * - ff_hot
-     - 0.65
+     - 0.66
      - 495
 
 With the output at vss, the top mirror and the PMOS cascode of the output
@@ -271,7 +279,7 @@ branch conduct from vdd into the output. Both are pfet_01v8_lvt at
 L = 0.35 um and W = 15 um, which at ff, 85 C leak about 280 nA per um of a
 1 um device and about five times less per um of a wide one, so about 840 nA
 for one device with the whole supply across it. The two in series give the
-495 nA seen. With the output at vdd the leakage is 0.65 nA, under the 5 nA
+495 nA seen. With the output at vdd the leakage is 0.66 nA, under the 5 nA
 that the oscillator's sleep budget allows one transconductor.
 
 Characterisation table
@@ -286,12 +294,14 @@ capacitance at that frequency. ``sizing/char.tcl`` writes it from
 Known weaknesses
 ----------------
 
-- The systematic input offset reaches -37 mV at ff_hot and 10 MHz (-30 mV at
-  20 MHz), and -12 mV at tt. The folded branch on the diode side of the top
+- The systematic input offset reaches -39.5 mV at ff_hot and 10 MHz
+  (-35.3 mV at 20 MHz), and -8 to -10 mV at tt (``bench/ota/gm.sp`` on
+  commit 8f999c0). The folded branch on the diode side of the top
   mirror sits about 0.5 V higher than the output, so the NMOS cascodes and
   the sinks of the two branches run at unequal drain voltages. In the
   oscillator this offset shifts the DC levels of I and Q.
-- The mismatch sigma of the offset is 10.4 mV at tt (30 samples).
-- The dc_gain and phase_pole targets are missed at the points named above.
+- The mismatch sigma of the offset is 10.6 mV at tt (30 samples).
+- The phase_pole and output_swing targets are missed at the points named
+  above.
 - ``ota_bias`` is a per-transconductor bias cell without sleep switches. The
   oscillator's bias block adds them.
