@@ -397,5 +397,12 @@ Known weaknesses
 - The taps come straight from the divider while VCM passes through the
   follower, so the follower's offset moves both knees against VCM.
 - The limiter puts about 0.5 pF of nonlinear capacitance on ``out_i``.
+- The nfet of the VCM wake booster's inverter has its gate on ``vcm``, which
+  sleep holds at vdd, so it is an nfet gate that sleep does not pull to vss.
+  Its source is cut by an nfet switch, and the VCM reference draws 2.4 nA in
+  sleep at ff_hot.
+- The hold switches of ``out_i`` and ``out_q`` belong to the oscillator's
+  own schematic, which is not built; the limiter bench holds ``out_i`` with
+  an ideal source.
 - The VCM window's lower edge uses the architecture's output-stack bound for
   a 115 mV peak; the limiter holds the ideal loop at 337 to 374 mVpp.

@@ -32,6 +32,7 @@ block knee_mirror $finger_max 1.0 1
 # and pairs sized for equal output currents at balance; a 3 pF MiM capacitor on
 # each reference takes the limiter's pulses
 set amp_tail_nf [expr {int(round(0.2 / $finger_current))}]
+quantity amp_tail_fraction [format %.3f [expr {$amp_tail_nf * $finger_current}]]
 block amp_tail [expr {$amp_tail_nf * $finger_max}] $tail_l $amp_tail_nf
 block amp_ntail [expr {2 * $finger_max}] 1.0 2
 block amp_npair_replica 8.0 0.5 2
@@ -58,6 +59,7 @@ block inverter_n 1.0 0.15 1
 
 # bias wake kick: detector at ibias/5 against a sink of about ibias/8
 block kick_detector [expr {0.2 / $finger_current * $finger_max}] $tail_l [expr {int(round(0.2 / $finger_current))}]
+quantity kick_detector_fraction 0.200
 block kick_sink 0.5 $bias_l 1
 block kick 1.0 0.5 1
 
@@ -87,6 +89,7 @@ block divider_switch 2.0 0.5 1
 # vdd, so that the tail's wake couples less into the middle tap
 set follower_ratio 4
 set follower_tail_nf [expr {int(round(0.7 / $finger_current))}]
+quantity follower_tail_fraction [format %.3f [expr {$follower_tail_nf * $finger_current}]]
 block follower_tail [expr {$follower_tail_nf * $finger_max}] $tail_l $follower_tail_nf
 block follower_input 8.0 0.5 2
 block follower_output [expr {8.0 * $follower_ratio}] 0.5 [expr {2 * $follower_ratio}]

@@ -65,6 +65,7 @@ namespace eval qosc {
     variable knee_mirror_w 4.000
     variable knee_mirror_l 1.000
     variable knee_mirror_nf 1
+    variable amp_tail_fraction 0.200
     variable amp_tail_w 16.000
     variable amp_tail_l 1.000
     variable amp_tail_nf 4
@@ -127,6 +128,7 @@ namespace eval qosc {
     variable kick_detector_w 16.000
     variable kick_detector_l 1.000
     variable kick_detector_nf 4
+    variable kick_detector_fraction 0.200
     variable kick_sink_w 0.500
     variable kick_sink_l 1.000
     variable kick_sink_nf 1
@@ -140,6 +142,7 @@ namespace eval qosc {
     variable divider_switch_w 2.000
     variable divider_switch_l 0.500
     variable divider_switch_nf 1
+    variable follower_tail_fraction 0.700
     variable follower_tail_w 56.000
     variable follower_tail_l 1.000
     variable follower_tail_nf 14
