@@ -51,12 +51,13 @@ foreach line [lrange $lines 1 end] {
     if {[lsearch -exact [dict get $rows $row] $where] < 0} {
         dict lappend rows $row $where
     }
-    dict set values [list $row $where $netlist] $value
+    dict lappend values [list $row $where $netlist] $value
 }
 
+# a bench that prints a figure at several points gives several values, in order
 proc cell {values key} {
     if {[dict exists $values $key]} {
-        return [format %.4g [dict get $values $key]]
+        return [join [lmap value [dict get $values $key] {format %.4g $value}] ", "]
     }
     return "not run"
 }

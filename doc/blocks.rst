@@ -340,7 +340,9 @@ Benches and figures
 The figures of ``signoff run signoff/qosc.toml`` on commit d3adbcd are in
 ``doc/qosc_figures.rst``, written by ``checks/spec_table.tcl`` (``make
 tables``), with the rows that have no limit (knees, G_L0, the loop's
-amplitude, the limiter's current and the sleep current of each cell).
+amplitude, the limiter's current and the sleep current of each cell). A
+figure of ``bench/qosc/limiter.sp`` taken at three points of the sweep
+shows three values, at the bottom, the 20 MHz point and the top.
 
 Attempts on the references
 --------------------------

@@ -1129,6 +1129,8 @@ test spec_table_from_values {
     check {[string first $expected $text] >= 0} "schematic and extracted columns not side by side: $text"
     check {[string first "**offset_sigma** (mV)" $text] >= 0} "offset_sigma table missing"
     check {[string first "tt fosc=20, sigma of 30 samples" $text] >= 0} "quoted place was split"
+    check {[string first "   * - ss_cold\n     - 63.99, 11.21\n     - not run" $text] >= 0} \
+        "values printed at two points of one place are not both listed in order: $text"
     foreach case {values_garbled values_header no_such_values} {
         lassign [spec_table $case] status output out
         check {$status != 0} "$case: the table generator accepted it"
