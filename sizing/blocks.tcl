@@ -35,8 +35,8 @@ set amp_tail_nf [expr {int(round(0.2 / $finger_current))}]
 quantity amp_tail_fraction [format %.3f [expr {$amp_tail_nf * $finger_current}]]
 block amp_tail [expr {$amp_tail_nf * $finger_max}] $tail_l $amp_tail_nf
 block amp_ntail [expr {2 * $finger_max}] 1.0 2
-block amp_npair_replica 8.0 0.5 2
-block amp_npair_tap 32.0 0.5 8
+block amp_npair_replica 4.0 0.5 1
+block amp_npair_tap 16.0 0.5 4
 block amp_pair_replica 16.0 0.5 4
 block amp_pair_tap 8.0 0.5 2
 block amp_load 4.0 0.5 1
@@ -64,10 +64,11 @@ block kick_sink 0.5 $bias_l 1
 block kick 1.0 0.5 1
 
 # vcm reference
-# divider taps at the ss_cold targets as fractions of vdd, about 1 uA at
-# ff_hot; the middle tap sits below VCM by the follower's offset at ss_cold,
-# where the drains of its pair differ by about 0.12 V
-set divider_length 200.0
+# divider taps at the ss_cold targets as fractions of vdd, about 4 uA at
+# ff_hot, so that the taps settle within about 30 ns under the limiter's
+# amplifier inputs; the middle tap sits below VCM by the follower's offset at
+# ss_cold, where the drains of its pair differ by about 0.12 V
+set divider_length 50.0
 set vcm_slow_vdd 1.14
 set vcm_target 0.425
 set vcm_excursion 0.110
@@ -84,11 +85,11 @@ foreach role {divider_top divider_upper divider_lower} tap $divider_taps {
 lappend ::qosc_out divider_bottom_l [format %.3f [expr {$above * $divider_length}]]
 block divider_switch 2.0 0.5 1
 
-# follower: pfet pair on a tail of 0.7 ibias, its output side four times its
+# follower: pfet pair on a tail of 0.5 ibias, its output side four times its
 # input side, over an nmos mirror of the same ratio; the pair's wells sit at
 # vdd, so that the tail's wake couples less into the middle tap
 set follower_ratio 4
-set follower_tail_nf [expr {int(round(0.7 / $finger_current))}]
+set follower_tail_nf [expr {int(round(0.5 / $finger_current))}]
 quantity follower_tail_fraction [format %.3f [expr {$follower_tail_nf * $finger_current}]]
 block follower_tail [expr {$follower_tail_nf * $finger_max}] $tail_l $follower_tail_nf
 block follower_input 8.0 0.5 2

@@ -72,12 +72,12 @@ namespace eval qosc {
     variable amp_ntail_w 8.000
     variable amp_ntail_l 1.000
     variable amp_ntail_nf 2
-    variable amp_npair_replica_w 8.000
+    variable amp_npair_replica_w 4.000
     variable amp_npair_replica_l 0.500
-    variable amp_npair_replica_nf 2
-    variable amp_npair_tap_w 32.000
+    variable amp_npair_replica_nf 1
+    variable amp_npair_tap_w 16.000
     variable amp_npair_tap_l 0.500
-    variable amp_npair_tap_nf 8
+    variable amp_npair_tap_nf 4
     variable amp_pair_replica_w 16.000
     variable amp_pair_replica_l 0.500
     variable amp_pair_replica_nf 4
@@ -135,17 +135,17 @@ namespace eval qosc {
     variable kick_w 1.000
     variable kick_l 0.500
     variable kick_nf 1
-    variable divider_top_l 106.140
-    variable divider_upper_l 20.702
-    variable divider_lower_l 17.895
-    variable divider_bottom_l 55.263
+    variable divider_top_l 26.535
+    variable divider_upper_l 5.175
+    variable divider_lower_l 4.474
+    variable divider_bottom_l 13.816
     variable divider_switch_w 2.000
     variable divider_switch_l 0.500
     variable divider_switch_nf 1
-    variable follower_tail_fraction 0.700
-    variable follower_tail_w 56.000
+    variable follower_tail_fraction 0.500
+    variable follower_tail_w 40.000
     variable follower_tail_l 1.000
-    variable follower_tail_nf 14
+    variable follower_tail_nf 10
     variable follower_input_w 8.000
     variable follower_input_l 0.500
     variable follower_input_nf 2
@@ -179,9 +179,9 @@ namespace eval qosc {
     variable boost_switch_l 0.150
     variable boost_switch_nf 1
     variable epsilon_target 0.11
-    variable r3 0.2055
+    variable r3 0.2057
     variable r4 0.1000
-    variable gm3_us 25.82
+    variable gm3_us 25.85
     variable gm4_us 12.57
     variable ibias20_ua 8.240
     variable ibias_low_ua 2.2

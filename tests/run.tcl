@@ -1034,7 +1034,8 @@ test vcm_bench_known_answer {
     foreach tau {10 19.86 20.06} {
         set name vcm_known_$tau
         lassign [qosc_bench vcm $name [list [cell_file ${name}_bias bias_ideal] \
-            [cell_file ${name}_ota ota_ideal {@OFFSET@ 0 @RO@ 1g}] [cell_file ${name}_vcm vcm_ideal [list @TAU@ ${tau}n]]]] \
+            [cell_file ${name}_ota ota_ideal {@OFFSET@ 0 @RO@ 1g}] [cell_file ${name}_vcm vcm_ideal [list @TAU@ ${tau}n]] \
+            [cell_file ${name}_limiter limiter_ideal {@TAU@ 0.1n @MOVE_L@ 0 @MOVE_H@ 0}]]] \
             status output
         check {$status == 0} "tau $tau ns: vcm.sp failed: [lindex [split $output \n] end]"
         set found [figures $output]

@@ -1,4 +1,4 @@
-vcm reference at the 20 MHz bias with four transconductor inputs on vcm
+vcm reference at the 20 MHz bias with four transconductor inputs on vcm and the limiter on its taps
 .param fosc = 20
 Ven en 0 dc {vdd} pwl(0 0 10n 0 11n {vdd})
 .include $ROOT/bench/qosc/held.inc
@@ -11,6 +11,10 @@ Xload1 vdd 0 vcm vcm out1 vbp vcp vcn ib ota
 Xload2 vdd 0 vcm vcm out2 vbp vcp vcn ib ota
 Vout1 out1 0 0.425
 Vout2 out2 0 0.425
+
+* the limiter's amplifiers load the taps; its out_i follows vcm without drawing on it
+Eout oi 0 vcm 0 1
+Xlim vdd 0 en vbp vhi vlo oi limiter
 
 .control
 set num_threads=1
