@@ -65,7 +65,7 @@ VCM reference
 A divider of four sky130_fd_pr__res_xhigh_po_0p35 resistors across the
 supply sets the ratio: the taps are 0.535, 0.417 and 0.315 V at 1.14 V, and
 scale with vdd. The middle tap drives a unity-gain follower, a pfet pair on
-``vbp`` at 0.7 ``ibias`` over an nmos mirror, both split 1:4, whose output
+``vbp`` at 0.5 ``ibias`` over an nmos mirror, both split 1:4, whose output
 is ``vcm``. The middle tap sits 8 mV under 0.425 V to cancel the follower's
 offset at ss_cold. A MiM capacitor of about 0.4 pF decouples ``vcm``. While
 ``vcm`` is above an inverter's threshold at wake, a pfet pulls it down, so
@@ -143,9 +143,9 @@ Currents
    * - bias block, from vdd
      - about 3 ``ibias``
    * - VCM follower tail
-     - 0.7 ``ibias``
+     - 0.5 ``ibias``
    * - VCM divider
-     - 0.67 uA at ss_cold, 1.0 uA at ff_hot
+     - about 2.7 uA at ss_cold, 4 uA at ff_hot
    * - knee current, each replica
      - ``ibias``/10
    * - each reference amplifier's tail
@@ -157,9 +157,9 @@ Currents
 
 At the 20 MHz point the limiter and its references draw 26.6 uA at tt
 (``ibias`` 8.24 uA), 29.3 uA at ss_hot and 31.5 uA at ff_hot, and 72 to
-86 uA at the top of the sweep. The VCM reference draws 6.7 uA at tt and
-8.56 uA at ff_hot. Both are from ``signoff run signoff/qosc.toml`` on commit
-d3adbcd. With two transconductors at 8 ``ibias`` each, gm3 and gm4 at 0.31 of
+85 uA at the top of the sweep. The VCM reference draws 7.6 uA at tt and
+9.80 uA at ff_hot. Both are from ``signoff run signoff/qosc.toml`` on commit
+13acb38. With two transconductors at 8 ``ibias`` each, gm3 and gm4 at 0.31 of
 one, and the bias block at about 3 ``ibias``, the oscillator would draw about
 240 uA at the ss_hot 20 MHz point, which is an estimate, not a run.
 
@@ -286,8 +286,10 @@ edge is the common mode at which a transconductor on the bias block loses
 
 The edges and the VCM levels are from runs of ``bench/qosc/limiter.sp``,
 ``bench/qosc/window.sp`` and ``bench/qosc/vcm.sp`` at each corner with
-``tclsh bench/run.tcl`` on the schematic netlists of commit 8f999c0. The rows ``vcm_window_CORNER`` of ``signoff/qosc.toml`` hold VCM to
-them. At ss_cold the lower edge is the limiter's: VREF_L keeps 11 mV of
+``tclsh bench/run.tcl`` on the schematic netlists of commit 8f999c0. VCM on
+commit 13acb38, with the divider at four times the current, is 0.444, 0.427,
+0.423, 0.466 and 0.460 V at the five corners, inside every window. The rows ``vcm_window_CORNER`` of ``signoff/qosc.toml`` hold VCM to
+them. At ss_cold the lower edge is the limiter's: VREF_L kept 11 mV of
 margin at the top of the sweep, with its amplifier's offset in it (see the
 weaknesses below).
 
@@ -337,7 +339,7 @@ Benches and figures
      - ``bench/qosc/sleep_blocks.sp``
      - supply current in sleep of each cell alone and of the three together
 
-The figures of ``signoff run signoff/qosc.toml`` on commit d3adbcd are in
+The figures of ``signoff run signoff/qosc.toml`` on commit 13acb38 are in
 ``doc/qosc_figures.rst``, written by ``checks/spec_table.tcl`` (``make
 tables``), with the rows that have no limit (knees, G_L0, the loop's
 amplitude, the limiter's current and the sleep current of each cell). A
@@ -347,8 +349,9 @@ shows three values, at the bottom, the 20 MHz point and the top.
 Attempts on the references
 --------------------------
 
-Two rows are missed: the references move by more than 10 mV under the
-limiter's pulses, and they wake in more than 100 ns at ss_cold. Three designs
+Three rows are missed: the references move by more than 10 mV under the
+limiter's pulses, they wake in more than 100 ns at ss_cold, and so does VCM
+with the limiter on its taps. Three designs
 of the references were run with an ideal VCM stand-in. The charge that D1
 moves in each period is about epsilon x C x 2 pi x A / 4, about 26 fC at
 20 MHz, and it does not fall with frequency.
@@ -379,6 +382,18 @@ moves in each period is about epsilon x C x 2 pi x A / 4, about 26 fC at
      - moves of 15 to 17 mV, loop at 355 to 375 mVpp, wake 225 to 240 ns;
        with the VCM cell in place of the stand-in, 14.6 to 21.1 mV and
        293 to 301 ns at ss_cold
+   * - 3, taps
+     - as 3, with the VCM divider at four times the current and the VREF_L
+       amplifier's pair halved, so that the taps settle in about 30 ns
+     - moves of 15.8 to 22.1 mV, wake 239 ns (VREF_L) and 219 ns (VREF_H)
+       at ss_cold (commit 13acb38)
+
+The VCM reference settles in 76 ns at ss_cold with its taps unloaded, but
+the limiter's amplifier inputs on the taps slow it. With the divider at its
+first current it took 307 ns, and at four times the current 231 ns (row
+vcm_settle, missed and listed): the taps then settle in about 30 ns, and the
+rest is the references' own wake, which disturbs the taps by 6 to 8 mV near
+200 ns.
 
 A larger capacitor lowers the move and lengthens the wake, and a stronger
 sink shortens the wake and brings the amplifier's second pole towards its
@@ -389,7 +404,7 @@ kick on each reference, gated by the replica's current, like the one on
 Known weaknesses
 ----------------
 
-- VREF_L's margin at the top of the sweep at ss_cold (11 mV) holds because
+- VREF_L's margin at the top of the sweep at ss_cold (13 mV) holds because
   its amplifier sits about 10 to 20 mV off balance. The knees are 10 to
   35 mV wider than E for the same reason. A single D1 replica on an ideal
   servo at the same current gives -8 mV (third review, D4).

@@ -152,10 +152,11 @@ and R1 to R5 and R8 name the runs that now cover their part.
      - qosc row startup at ss_cold from the held state, qosc row
        active_current at ff_hot
      - VCM comes from a divider of xhigh_po resistors and a follower on
-       ``vbp`` at 0.7 ``ibias`` (``doc/blocks.rst``). ``bench/qosc/vcm.sp``
-       gives 87.5 ns of settling at ss_cold with four transconductor inputs
-       on VCM, and 8.56 uA at ff_hot (rows vcm_settle and vcm_current). The
-       start-up and active-current rows are open (oscillator not built).
+       ``vbp`` at 0.5 ``ibias`` (``doc/blocks.rst``). ``bench/qosc/vcm.sp``,
+       with four transconductor inputs on VCM and the limiter on the taps,
+       gives 231 ns of settling at ss_cold against 100 ns (missed, listed;
+       76 ns with the taps unloaded) and 9.80 uA at ff_hot (commit 13acb38).
+       The start-up and active-current rows are open (oscillator not built).
    * - R9
      - Halving only the input pair of gm2 lowers the top of the sweep by 10.4
        to 10.7 % at ss_hot, and the fault goes unseen once the margin exceeds
@@ -231,8 +232,9 @@ the shortest run that could be made here showed. The study decks are run with
        reference is a current-mirror amplifier with 3 pF
        (``doc/blocks.rst``). ``bench/qosc/limiter.sp`` loads them with an
        ideal 20 MHz loop that the limiter alone holds, and wakes them from
-       sleep. They move by 14.6 to 21.1 mV against 10 mV and wake in 293
-       and 301 ns at ss_cold against 100 ns, after three recorded attempts.
+       sleep. On commit 13acb38 they move by 15.8 to 22.1 mV against 10 mV
+       and wake in 239 and 219 ns at ss_cold against 100 ns, after three
+       recorded attempts.
        Both rows are listed in signoff/pending with these figures.
    * - C2
      - The VCM window was worked out for a plain input pair. A linearized
@@ -362,8 +364,10 @@ status says what was done here.
    * - D6
      - VCM, its divider and its sleep state were not verified.
      - Risks startup.
-     - Done: the VCM cell is built and runs at five corners (87.5 ns at
-       ss_cold, 8.56 uA at ff_hot); its sleep state is in
+     - Done, and the case holds: with the limiter on the taps VCM settled
+       in 307 ns at ss_cold. The divider now runs at four times the current
+       and VCM settles in 231 ns (missed, listed) at 9.80 uA at ff_hot; its
+       sleep state is in
        ``doc/blocks.rst``.
    * - D7
      - At 182 to 188 mV of peak the output stack needs VCM of 0.43 to 0.44 V,
