@@ -118,9 +118,10 @@ current, and the pfet's gm/Id at that density. The tail halves are sized for
 sinks at 2 uA per um, the NMOS cascodes at 0.5 and the top mirror and PMOS
 cascodes at 1 uA per um. The script stops, and writes
 nothing, when the tail current exceeds what the 300 uA active-current limit
-leaves for one of gm1 and gm2 (41.8 uA: the limit at the ss_hot trim factor of
-1.32, less about 60 uA for gm3, gm4 and the bias, shared by two
-transconductors that each draw twice their tail). A 40 MHz target stops there.
+leaves for one of gm1 and gm2 (36.8 uA: the limit at the ss_hot trim factor of
+1.32, less about 80 uA at tt for gm3, gm4, the bias block, the VCM reference
+and the limiter, shared by two transconductors that each draw twice their
+tail). A target of 24.73 MHz or more stops there.
 
 The prediction was checked against the characterisation at one point. At tt
 and ibias = 8 uA (tail 32 uA, 0.333 uA per um of pair width, gm/Id = 14.9 from

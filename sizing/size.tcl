@@ -67,8 +67,9 @@ set pmos_narrowing 12         ;# mirror replica of the pmos cascode-bias stack a
 set nmos_narrowing 2          ;# sink replica of the nmos cascode-bias stack against the sink
 
 # the active-current limit (300 uA) at the ss_hot trim (1.32 times tt), less about
-# 60 uA for gm3, gm4 and the bias, over gm1 and gm2, each drawing twice its tail
-set tail_max [expr {(300e-6 / 1.32 - 60e-6) / 2 / 2}]
+# 80 uA at tt for gm3, gm4, the bias block, the VCM reference and the limiter
+# (doc/blocks.rst), over gm1 and gm2, each drawing twice its tail
+set tail_max [expr {(300e-6 / 1.32 - 80e-6) / 2 / 2}]
 
 # device table
 if {![file isfile $devices]} {

@@ -679,13 +679,13 @@ proc sizing_refused {case arguments out message} {
 test sizing_stops_on_unreachable_target {
     set out [file join $::work params.tcl]
     sizing_refused fosc_40 [list sizing/devices.tbl $out fosc_mhz=40] $out \
-        {over the 41.818 uA that the active current allows}
-    sizing_refused fosc_28.1 [list sizing/devices.tbl $out fosc_mhz=28.1] $out \
-        {needs a tail of 41.838 uA, over the 41.818 uA that the active current allows}
+        {over the 36.818 uA that the active current allows}
+    sizing_refused fosc_24.73 [list sizing/devices.tbl $out fosc_mhz=24.73] $out \
+        {needs a tail of 36.821 uA, over the 36.818 uA that the active current allows}
 
-    set inside [file join $::work params_28.tcl]
-    lassign [run tclsh sizing/size.tcl sizing/devices.tbl $inside fosc_mhz=28] status output
-    check {$status == 0 && [file exists $inside]} "fosc_28: size.tcl wrote no file ($output)"
+    set inside [file join $::work params_24.72.tcl]
+    lassign [run tclsh sizing/size.tcl sizing/devices.tbl $inside fosc_mhz=24.72] status output
+    check {$status == 0 && [file exists $inside]} "fosc_24.72: size.tcl wrote no file ($output)"
 
     set current [file join $::work params_20.tcl]
     lassign [run tclsh sizing/size.tcl sizing/devices.tbl $current fosc_mhz=20] status output
