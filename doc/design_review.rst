@@ -362,7 +362,8 @@ status says what was done here.
        with three attempts. A wake kick gated by the replica current is
        proposed and not tried.
    * - D6
-     - VCM, its divider and its sleep state were not verified.
+     - The plan's figures used an ideal VCM stand-in, so VCM, its divider and
+       its sleep state had not been run.
      - Risks startup.
      - Done, and the case holds: with the limiter on the taps VCM settled
        in 307 ns at ss_cold. The divider now runs at four times the current
