@@ -155,8 +155,8 @@ Currents
    * - limiter with both references, from vdd
      - about 3.2 ``ibias``
 
-At the 20 MHz point the limiter and its references draw 26.6 uA at tt
-(``ibias`` 8.24 uA), 29.3 uA at ss_hot and 31.5 uA at ff_hot, and 72 to
+At the 20 MHz point the limiter and its references draw 26.4 uA at tt
+(``ibias`` 8.24 uA), 29.0 uA at ss_hot and 31.3 uA at ff_hot, and 44 to
 85 uA at the top of the sweep. The VCM reference draws 7.6 uA at tt and
 9.80 uA at ff_hot. Both are from ``signoff run signoff/qosc.toml`` on commit
 13acb38. With two transconductors at 8 ``ibias`` each, gm3 and gm4 at 0.31 of
