@@ -41,7 +41,7 @@ build/sizing/devices.tbl: bench/devices.sp bench/run.tcl sizing/devices.tcl sizi
 	@mkdir -p build/sizing
 	tclsh sizing/devices.tcl $@
 
-build/sizing/params.tcl: sizing/size.tcl sizing/blocks.tcl sizing/excess.tcl sizing/devices.tbl sizing/ota_char.tbl sizing/limiter.tbl
+build/sizing/params.tcl: sizing/size.tcl sizing/blocks.tcl sizing/excess.tcl sizing/corners.tcl sizing/devices.tbl sizing/ota_char.tbl sizing/limiter.tbl
 	@mkdir -p build/sizing
 	tclsh sizing/size.tcl sizing/devices.tbl $@ char=sizing/ota_char.tbl limiter=sizing/limiter.tbl
 

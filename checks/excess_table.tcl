@@ -14,7 +14,8 @@ file mkdir build/tables
 set scratch build/tables/params.tcl
 if {[catch {exec tclsh sizing/size.tcl sizing/devices.tbl $scratch char=sizing/ota_char.tbl \
         limiter=sizing/limiter.tbl 2>@1} output]} {
-    stop "sizing/size.tcl failed: [lindex [split $output \n] end]"
+    set reasons [lsearch -all -inline [split $output \n] "size.tcl: *"]
+    stop "sizing/size.tcl failed: [expr {[llength $reasons] ? [lindex $reasons 0] : [lindex [split $output \n] end]}]"
 }
 
 set rows {}

@@ -5,9 +5,7 @@ source [file join [file dirname [file normalize [info script]]] xschem.tcl]
 set sizes_namespace qosc
 
 begin
-text -300 -420 0.5 "bias: ibias to the bias lines of every transconductor, with sleep"
-text -300 -370 0.3 $::generated
-text -300 -345 0.3 [string map {FILE bias.sch} $::viewing]
+heading -420 "bias: ibias to the bias lines of every transconductor, with sleep" bias.sch
 ports -300 -300 {vdd inout vss inout en in ibias in enb out vbp out vcp out vcn out}
 
 # the input diode is a quarter of a sink, so its gate is the sink line vbn

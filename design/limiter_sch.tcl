@@ -5,9 +5,7 @@ source [file join [file dirname [file normalize [info script]]] xschem.tcl]
 set sizes_namespace qosc
 
 begin
-text -300 -420 0.5 "limiter: the two knee diodes at out_i and their references"
-text -300 -370 0.3 $::generated
-text -300 -345 0.3 [string map {FILE limiter.sch} $::viewing]
+heading -420 "limiter: the two knee diodes at out_i and their references" limiter.sch
 ports -300 -300 {vdd inout vss inout en in vbp in vhi in vlo in out_i inout}
 
 # knee diodes

@@ -32,9 +32,7 @@ proc branch {x suffix mirror_drain output fold} {
 }
 
 begin
-text -300 -680 0.5 "ota: PMOS-input folded-cascode transconductor"
-text -300 -630 0.3 $::generated
-text -300 -605 0.3 [string map {FILE ota.sch} $::viewing]
+heading -680 "ota: PMOS-input folded-cascode transconductor" ota.sch
 ports -300 -560 {vdd inout vss inout inp in inn in out out vbp in vcp in vcn in vbn in}
 rail -560 vdd -60 {20 460 920 1160}
 rail 160 vss 840 {920 1160}
@@ -46,9 +44,7 @@ branch 1140 2 y2 out fb
 finish ota.sch
 
 begin
-text -300 -420 0.5 "ota_bias: bias branches of one ota"
-text -300 -370 0.3 $::generated
-text -300 -345 0.3 [string map {FILE ota_bias.sch} $::viewing]
+heading -420 "ota_bias: bias branches of one ota" ota_bias.sch
 ports -300 -300 {vdd inout vss inout ibias in vbp out vcp out vcn out vbn out}
 rail -300 vdd 200 {260 500 740 980}
 rail 100 vss -60 {20 260 500 740 980}

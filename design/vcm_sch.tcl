@@ -5,9 +5,7 @@ source [file join [file dirname [file normalize [info script]]] xschem.tcl]
 set sizes_namespace qosc
 
 begin
-text -300 -420 0.5 "vcm: ratio reference and follower for the common mode, with sleep"
-text -300 -370 0.3 $::generated
-text -300 -345 0.3 [string map {FILE vcm.sch} $::viewing]
+heading -420 "vcm: ratio reference and follower for the common mode, with sleep" vcm.sch
 ports -300 -300 {vdd inout vss inout en in enb in vbp in vcm out vhi out vlo out}
 
 # divider, cut at its foot in sleep

@@ -31,6 +31,13 @@ proc text {x y size words} {
     lappend ::lines "T {$words} $x $y 0 0 $size $size {}"
 }
 
+# title, generated-by line and the note on viewing sizes, from y down
+proc heading {y title file} {
+    text -300 $y 0.5 $title
+    text -300 [expr {$y + 50}] 0.3 $::generated
+    text -300 [expr {$y + 75}] 0.3 [string map [list FILE $file] $::viewing]
+}
+
 # port column: one pin symbol a row, in symbol pin order
 proc ports {x y pins} {
     foreach {net direction} $pins {

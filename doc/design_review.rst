@@ -302,14 +302,14 @@ the shortest run that could be made here showed. The study decks are run with
 Third review
 ------------
 
-The plan for the bias block, the VCM reference and the limiter changed the
-architecture: the excess target, the retuned transconductor output stage,
-the knee current, the reference amplifiers and their capacitors, the sleep
-levels of ``vcn`` and VREF_H, and the bias wake kick. One reviewer who saw
-only the architecture, the locked specification and a summary of the plan
-worked the cases below by hand and with short ngspice runs of single devices
-and an ideal loop of their own. The severity is the reviewer's, and the
-status says what was done here.
+The bias block, the VCM reference and the limiter changed the architecture:
+the excess target, the retuned transconductor output stage, the knee current,
+the reference amplifiers and their capacitors, the sleep levels of ``vcn``
+and VREF_H, and the bias wake kick. A review that saw only the architecture,
+the locked specification and a summary of these changes found the cases
+below, worked from the summary's figures and with short ngspice runs of
+single devices and an ideal loop of its own. The severity is the review's,
+and the status says what was done here.
 
 .. list-table::
    :header-rows: 1
@@ -320,10 +320,10 @@ status says what was done here.
      - Severity
      - Status
    * - D1
-     - In an ideal loop with the plan's D1 and D2, THD of I is about 0.23
+     - In an ideal loop with the design's D1 and D2, THD of I is about 0.23
        epsilon, not epsilon/8: 2.5 to 2.7 % at 0.11 and 2.9 to 3.2 % at
        0.134. D2's body at vss gives most of the second harmonic; with its
-       body on its source the reviewer's loop gave 1.94 % at 0.11.
+       body on its source the review's loop gave 1.94 % at 0.11.
      - Breaks thd_i where epsilon at 20 MHz exceeds about 0.125.
      - Open, listed. The excess at 20 MHz runs to 0.126 at ff_hot. D2 and
        its replica with their bodies on their sources were tried in
@@ -347,7 +347,7 @@ status says what was done here.
        The knees still sit 10 to 35 mV wider than E (``doc/blocks.rst``).
    * - D4
      - A D1 replica on an ideal servo at ss_cold gives VREF_L margins of 52,
-       21 and -8 mV at the bottom, 20 MHz point and top; the plan's surplus
+       21 and -8 mV at the bottom, 20 MHz point and top; the summary's surplus
        of 12 mV is the amplifier's offset.
      - Breaks VREF_L >= 0.08 V at the top at ss_cold.
      - Holds as stated. The row is met (11 mV) only with the offset in it,
@@ -362,7 +362,7 @@ status says what was done here.
        with three attempts. A wake kick gated by the replica current is
        proposed and not tried.
    * - D6
-     - The plan's figures used an ideal VCM stand-in, so VCM, its divider and
+     - The summary's figures used an ideal VCM stand-in, so VCM, its divider and
        its sleep state had not been run.
      - Risks startup.
      - Done, and the case holds: with the limiter on the taps VCM settled

@@ -238,11 +238,10 @@ small-signal value at every corner and sweep point but one. At ss_cold and
 bench/ota/linearity.sp ss_cold fosc=40 build/netlist/ota.spice
 build/netlist/ota_bias.spice`` on commit 8f999c0).
 
-At ss_cold the gm falls by 10 % once VCM rises to 0.585, 0.565 and 0.525 V at
-10, 20 and 40 MHz (``bench/ota/vcm_window.sp``), and holds down to the end of
-the sweep at 0.2 V. The window 0.40 to 0.45 V that the limiter and the output
-stack leave is therefore inside the transconductor's, at the top of the sweep
-too. The other corners leave more room.
+At ss_cold the gm falls by 10 % once VCM rises to 0.600, 0.575 and 0.535 V at
+10, 20 and 40 MHz (``bench/ota/vcm_window.sp`` on the retuned output stage),
+and holds down to the end of the sweep at 0.2 V. The oscillator's VCM window
+at each corner, with the limiter's edge, is in ``doc/blocks.rst``.
 
 Sleep
 -----

@@ -18,22 +18,27 @@ proc quantity {name value} {
 # two of 4 um
 set finger_current [expr {1.0 / ($tail_nf / 2)}]
 
+# a pfet on vbp for a fraction of ibias, in whole fingers of the diode's size;
+# returns the fraction that it carries and writes it under name
+proc vbp_source {role name fraction} {
+    set nf [expr {max(1, int(round($fraction / $::finger_current)))}]
+    set carried [expr {$nf * $::finger_current}]
+    quantity $name [format %.5f $carried]
+    block $role [expr {$nf * $::finger_max}] $::tail_l $nf
+    return $carried
+}
+
 # knee current: D1 sits in weak inversion so that VREF_L keeps its margin at
 # ss_cold at the top of the sweep
-set knee_fraction [expr {1.0 / 10}]
-set knee_source_w [expr {$finger_max * $knee_fraction / $finger_current}]
-quantity knee_fraction [format %.5f $knee_fraction]
+set knee_fraction [vbp_source knee_source knee_fraction 0.1]
 block knee 240.0 0.5 60
-block knee_source $knee_source_w $tail_l [expr {max(1, int(round($knee_source_w / $finger_max)))}]
 block knee_mirror $finger_max 1.0 1
 
 # reference amplifiers on ibias/5 (the nmos tail is twice the knee mirror's
 # diode): sinks of sixteen loads, sources of four (vref_l) and eight (vref_h),
 # and pairs sized for equal output currents at balance; a 3 pF MiM capacitor on
 # each reference takes the limiter's pulses
-set amp_tail_nf [expr {int(round(0.2 / $finger_current))}]
-quantity amp_tail_fraction [format %.3f [expr {$amp_tail_nf * $finger_current}]]
-block amp_tail [expr {$amp_tail_nf * $finger_max}] $tail_l $amp_tail_nf
+vbp_source amp_tail amp_tail_fraction 0.2
 block amp_ntail [expr {2 * $finger_max}] 1.0 2
 block amp_npair_replica 4.0 0.5 1
 block amp_npair_tap 16.0 0.5 4
@@ -58,8 +63,7 @@ block inverter_p 2.0 1.0 1
 block inverter_n 1.0 0.15 1
 
 # bias wake kick: detector at ibias/5 against a sink of about ibias/8
-block kick_detector [expr {0.2 / $finger_current * $finger_max}] $tail_l [expr {int(round(0.2 / $finger_current))}]
-quantity kick_detector_fraction 0.200
+vbp_source kick_detector kick_detector_fraction 0.2
 block kick_sink 0.5 $bias_l 1
 block kick 1.0 0.5 1
 
@@ -89,9 +93,7 @@ block divider_switch 2.0 0.5 1
 # input side, over an nmos mirror of the same ratio; the pair's wells sit at
 # vdd, so that the tail's wake couples less into the middle tap
 set follower_ratio 4
-set follower_tail_nf [expr {int(round(0.5 / $finger_current))}]
-quantity follower_tail_fraction [format %.3f [expr {$follower_tail_nf * $finger_current}]]
-block follower_tail [expr {$follower_tail_nf * $finger_max}] $tail_l $follower_tail_nf
+vbp_source follower_tail follower_tail_fraction 0.5
 block follower_input 8.0 0.5 2
 block follower_output [expr {8.0 * $follower_ratio}] 0.5 [expr {2 * $follower_ratio}]
 block follower_diode 4.0 0.5 1

@@ -6,13 +6,16 @@ proc stop {message} {
     exit 1
 }
 
-proc corner_names {} {
-    set handle [open signoff/corners.toml]
+proc corner_names {{path signoff/corners.toml}} {
+    if {![file isfile $path]} {
+        stop "$path is missing"
+    }
+    set handle [open $path]
     set matches [regexp -all -inline -line {^name\s*=\s*"([^"]+)"} [read $handle]]
     close $handle
     set names [lmap {match name} $matches {set name}]
     if {[llength $names] == 0} {
-        stop "signoff/corners.toml names no corner"
+        stop "$path names no corner"
     }
     return $names
 }

@@ -2,7 +2,7 @@
 # excess (eq. (8) of the reference paper), checked over the corners and the sweep
 
 # the net excess at the tt 20 MHz point (epsilon_target, from size.tcl) is 0.11
-# rather than the plan's 0.08: its terms spread by about 0.08 over the corners and
+# rather than the architecture's 0.08: its terms spread by about 0.08 over the corners and
 # the sweep, and the least entry must still reach the floor
 set epsilon_floor 0.065
 set ratio_least 0.1
@@ -13,13 +13,9 @@ set sweep_low_margin 0.8
 set sweep_high_margin 1.1
 
 # corners
+source [file join $root sizing corners.tcl]
 set corner_file [file join $root signoff corners.toml]
-if {![file isfile $corner_file]} {
-    stop "$corner_file is missing"
-}
-set handle [open $corner_file]
-set corners [lmap {match name} [regexp -all -inline -line {^name\s*=\s*"([^"]+)"} [read $handle]] {set name}]
-close $handle
+set corners [corner_names $corner_file]
 if {"tt" ni $corners} {
     stop "$corner_file has no tt corner"
 }

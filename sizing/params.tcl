@@ -56,16 +56,16 @@ namespace eval ota {
 }
 namespace eval qosc {
     variable knee_fraction 0.10000
-    variable knee_w 240.000
-    variable knee_l 0.500
-    variable knee_nf 60
     variable knee_source_w 8.000
     variable knee_source_l 1.000
     variable knee_source_nf 2
+    variable knee_w 240.000
+    variable knee_l 0.500
+    variable knee_nf 60
     variable knee_mirror_w 4.000
     variable knee_mirror_l 1.000
     variable knee_mirror_nf 1
-    variable amp_tail_fraction 0.200
+    variable amp_tail_fraction 0.20000
     variable amp_tail_w 16.000
     variable amp_tail_l 1.000
     variable amp_tail_nf 4
@@ -125,10 +125,10 @@ namespace eval qosc {
     variable inverter_n_w 1.000
     variable inverter_n_l 0.150
     variable inverter_n_nf 1
+    variable kick_detector_fraction 0.20000
     variable kick_detector_w 16.000
     variable kick_detector_l 1.000
     variable kick_detector_nf 4
-    variable kick_detector_fraction 0.200
     variable kick_sink_w 0.500
     variable kick_sink_l 1.000
     variable kick_sink_nf 1
@@ -142,7 +142,7 @@ namespace eval qosc {
     variable divider_switch_w 2.000
     variable divider_switch_l 0.500
     variable divider_switch_nf 1
-    variable follower_tail_fraction 0.500
+    variable follower_tail_fraction 0.50000
     variable follower_tail_w 40.000
     variable follower_tail_l 1.000
     variable follower_tail_nf 10

@@ -407,12 +407,23 @@ proc cell_file {name case {values {}}} {
 # a bench of bench/ota through bench/run.tcl at tt; the deck is copied under the
 # case's name so that each case runs in its own folder, build/bench/tests_NAME
 proc ota_bench {bench name params cells} {
-    set deck [file join $::work tests_$name.sp]
-    file copy -force bench/ota/$bench.sp $deck
-    lassign [run tclsh bench/run.tcl $deck tt {*}$params {*}$cells] status output
-    spit [file join $::work $name.out] $output
+    lassign [bench_case bench/ota/$bench.sp $name $params $cells] status output
     check {$status == 0} "$name: bench/run.tcl failed: [lindex [split $output \n] end]"
     return [list [figures $output] $output]
+}
+
+# a deck copied under the case's name, its text mapped, run at tt; on a failure
+# the first error lines are added to the output
+proc bench_case {path name params cells {deck_map {}}} {
+    set deck [file join $::work tests_$name.sp]
+    spit $deck [string map $deck_map [slurp $path]]
+    lassign [run tclsh bench/run.tcl $deck tt {*}$params {*}$cells] status output
+    spit [file join $::work $name.out] $output
+    if {$status != 0} {
+        set problems [lsearch -all -inline -regexp [split $output \n] {(?i)error|no such|cannot}]
+        append output \n [join [lrange $problems 0 4] \n]
+    }
+    return [list $status $output]
 }
 
 # the same on an ideal transconductor and the stand-in bias
@@ -724,7 +735,7 @@ proc excess_least {case output} {
     return [list $epsilon $corner $point]
 }
 
-# tt 20 MHz point of tests/cases/excess_char.tbl and excess_limiter.tbl, by hand: 8 uA
+# tt 20 MHz point of tests/cases/excess_char.tbl and excess_limiter.tbl, worked out: 8 uA
 # is the log midpoint of the 4 and 16 uA rows, so each column is the mean of the two
 #   gm = (100 + 151.3274) / 2 = 125.6637 uS, 2 pi 20 MHz x 1 pF
 #   2 Omega/omega_z = 2 x 20 MHz / ((200 + 300) / 2 MHz) = 0.16
@@ -936,15 +947,7 @@ proc figure_values {output name} {
 
 # a bench of bench/qosc at tt on the stand-ins, each case in its own folder
 proc qosc_bench {bench name cells {deck_map {}}} {
-    set deck [file join $::work tests_$name.sp]
-    spit $deck [string map $deck_map [slurp bench/qosc/$bench.sp]]
-    lassign [run tclsh bench/run.tcl $deck tt {*}$cells] status output
-    spit [file join $::work $name.out] $output
-    if {$status != 0} {
-        set problems [lsearch -all -inline -regexp [split $output \n] {(?i)error|no such|cannot}]
-        append output \n [join [lrange $problems 0 4] \n]
-    }
-    return [list $status $output]
+    return [bench_case bench/qosc/$bench.sp $name {} $cells $deck_map]
 }
 
 proc stand_ins {name values} {
@@ -1028,6 +1031,26 @@ test limiter_bench_refuses_missing_sweep {
     check {$status != 0 || [dict size $found] == 0} "limiter.sp without its sweep printed [dict keys $found]"
 }
 
+# gm halves outside 0.3125 to 0.5025 V of common mode, so the last 5 mV points
+# inside are 0.315 and 0.500 V; the transconductor's bench and the oscillator's
+# window bench share the sweep
+test cm_window_known_answer {
+    set values {@LOW@ 0.3125 @HIGH@ 0.5025}
+    lassign [ideal_bench vcm_window cm_window_ota 20 ota_cm_ideal $values] found
+    foreach {name expected} {vcm_high_mv 500 vcm_low_mv 315} {
+        set value [figure $found $name cm_window_ota]
+        check {[near $value $expected 0.01]} "vcm_window.sp: $name = $value, expected $expected"
+    }
+    lassign [qosc_bench window cm_window_qosc [list [cell_file cm_window_qosc_bias bias_ideal] \
+        [cell_file cm_window_qosc_ota ota_cm_ideal $values]]] status output
+    check {$status == 0} "window.sp failed: [lindex [split $output \n] end]"
+    set found [figures $output]
+    foreach {name expected} {vcm_high_mv 500 vcm_low_mv 315} {
+        set value [figure $found $name cm_window_qosc]
+        check {[near $value $expected 0.01]} "window.sp: $name = $value, expected $expected"
+    }
+}
+
 # the stand-in VCM starts at vdd and settles through tau to 0.447368 V at tt,
 # switching at en's half-way point, so settle_ns = tau ln(0.752632 / 5 mV)
 test vcm_bench_known_answer {
@@ -1069,8 +1092,8 @@ test excess_table_refuses_missing_tables {
     set tree [file join $::work excess_table_tree]
     file delete -force $tree
     file mkdir $tree/sizing $tree/checks $tree/signoff
-    foreach path {sizing/size.tcl sizing/blocks.tcl sizing/excess.tcl sizing/devices.tbl sizing/ota_char.tbl \
-            checks/excess_table.tcl signoff/corners.toml} {
+    foreach path {sizing/size.tcl sizing/blocks.tcl sizing/excess.tcl sizing/corners.tcl sizing/devices.tbl \
+            sizing/ota_char.tbl checks/excess_table.tcl signoff/corners.toml} {
         file copy $path $tree/$path
     }
     set out [file join $::work excess_table.rst]
@@ -1080,6 +1103,7 @@ test excess_table_refuses_missing_tables {
     lassign [run tclsh checks/excess_table.tcl $out] status output
     cd $here
     check {$status != 0 && ![file exists $out]} "excess_table.tcl without sizing/limiter.tbl wrote $out: $output"
+    check {[string first "limiter.tbl" $output] >= 0} "excess_table.tcl failed for another reason: $output"
 
     lassign [run tclsh checks/excess_table.tcl $out] status output
     check {$status == 0 && [file exists $out]} "excess_table.tcl failed on the committed tables: $output"

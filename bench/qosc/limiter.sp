@@ -115,27 +115,21 @@ echo "loop_amplitude_mvpp = $loop_mvpp"
 alter rdrive = 1m
 alter vloop dc = 0
 tran 0.2n 420n 0 0.2n
-let vl = v(xlim.vref_l)
-let vh = v(xlim.vref_h)
-let outside_l = abs(vl - vl[length(vl) - 1]) gt 0.01
-let outside_h = abs(vh - vh[length(vh) - 1]) gt 0.01
-let value = vecmax(time * outside_l)
-set last_l = $&value
-let value = vecmax(time * outside_h)
-set last_h = $&value
-let value = time[length(time) - 1] - 50n
-set late = $&value
-if $last_l > $late
-  echo "error: vref_l still moving at the end of the wake run"
-else
-  let value = ($last_l - 20n) * 1e9
-  echo "vref_l_wake_ns = $&value"
+set settle_band = 0.01
+set settle_edge = 20e-9
+set settle_node = xlim.vref_l
+.endc
+.include $ROOT/bench/qosc/settle.inc
+.control
+if $settle_failed = 0
+  echo "vref_l_wake_ns = $settle_ns"
 end
-if $last_h > $late
-  echo "error: vref_h still moving at the end of the wake run"
-else
-  let value = ($last_h - 20n) * 1e9
-  echo "vref_h_wake_ns = $&value"
+set settle_node = xlim.vref_h
+.endc
+.include $ROOT/bench/qosc/settle.inc
+.control
+if $settle_failed = 0
+  echo "vref_h_wake_ns = $settle_ns"
 end
 .endc
 

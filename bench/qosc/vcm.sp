@@ -36,27 +36,23 @@ if $search_failed = 0
 
   * wake from sleep; the final value is the one at the end of the run
   tran 0.1n 400n
-  let final = v(vcm)[length(v(vcm)) - 1]
   let value = v(vdd)[0] / 2
   set half = $&value
-  let deviation = abs(v(vcm) - final)
   let t_edge = -1
   meas tran t_edge when v(en)=$half rise=1
-  let t_out = -1
-  meas tran t_out when deviation=5m cross=last
-  let value = final
-  set vcm_final_v = $&value
   if t_edge < 0
     echo "error: no rising edge of en in the wake transient"
   else
-    if t_out < 0
-      echo "error: vcm never crosses 5 mV from its final value $vcm_final_v V in the wake transient"
-    else
-      let value = (t_out - t_edge) * 1e9
-      set settle_ns = $&value
-    end
+    let value = t_edge
+    set settle_edge = $&value
+    set settle_band = 5m
+    set settle_node = vcm
   end
-
+end
+.endc
+.include $ROOT/bench/qosc/settle.inc
+.control
+if $search_failed = 0
   let vcm_v = $vcm_v
   let vhi_v = $vhi_v
   let vlo_v = $vlo_v
