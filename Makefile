@@ -11,7 +11,7 @@ CONFIGS := primitives ota qosc
 
 PARAMS ?= sizing/params.tcl
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-SCHEMATICS := ota ota_bias bias limiter vcm
+SCHEMATICS := ota ota_unit ota_bias bias limiter vcm qosc
 SCHEMATIC_NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
 .PHONY: all gds netlist schematic sizing tables check test signoff clean
@@ -35,15 +35,15 @@ build/netlist/%.spice: $(LAYOUT_SOURCES)
 schematic: $(SCHEMATIC_NETLISTS)
 
 # the committed sizing files made again, for signoff's rebuilt check
-sizing: build/sizing/devices.tbl build/sizing/params.tcl build/sizing/ota_char.tbl build/sizing/limiter.tbl
+sizing: build/sizing/devices.tbl build/sizing/params.tcl build/sizing/ota_char.tbl build/sizing/limiter.tbl build/sizing/nodecap.tbl
 
 build/sizing/devices.tbl: bench/devices.sp bench/run.tcl sizing/devices.tcl sizing/corners.tcl signoff/corners.toml
 	@mkdir -p build/sizing
 	tclsh sizing/devices.tcl $@
 
-build/sizing/params.tcl: sizing/size.tcl sizing/blocks.tcl sizing/excess.tcl sizing/corners.tcl sizing/devices.tbl sizing/ota_char.tbl sizing/limiter.tbl
+build/sizing/params.tcl: sizing/size.tcl sizing/blocks.tcl sizing/excess.tcl sizing/loop.tcl sizing/corners.tcl sizing/devices.tbl sizing/ota_char.tbl sizing/limiter.tbl sizing/nodecap.tbl
 	@mkdir -p build/sizing
-	tclsh sizing/size.tcl sizing/devices.tbl $@ char=sizing/ota_char.tbl limiter=sizing/limiter.tbl
+	tclsh sizing/size.tcl sizing/devices.tbl $@ char=sizing/ota_char.tbl limiter=sizing/limiter.tbl nodecap=sizing/nodecap.tbl
 
 build/sizing/ota_char.tbl: bench/ota/char.sp bench/run.tcl sizing/char.tcl sizing/corners.tcl $(SCHEMATIC_NETLISTS)
 	@mkdir -p build/sizing
@@ -53,6 +53,11 @@ LIMITER_CELLS := bias ota vcm limiter
 build/sizing/limiter.tbl: bench/qosc/limiter_char.sp bench/qosc/held.inc bench/run.tcl sizing/char.tcl sizing/corners.tcl $(SCHEMATIC_NETLISTS)
 	@mkdir -p build/sizing
 	tclsh sizing/char.tcl $@ bench/qosc/limiter_char.sp $(LIMITER_CELLS:%=build/netlist/%.spice)
+
+NODECAP_CELLS := qosc ota ota_unit bias vcm limiter
+build/sizing/nodecap.tbl: bench/qosc/nodecap.sp bench/run.tcl sizing/char.tcl sizing/corners.tcl sizing/params.spice $(SCHEMATIC_NETLISTS)
+	@mkdir -p build/sizing
+	tclsh sizing/char.tcl $@ bench/qosc/nodecap.sp $(NODECAP_CELLS:%=build/netlist/%.spice)
 
 # rewritten only when PARAMS names another file, so the netlists follow that change too
 build/xschem/params_path: FORCE
@@ -65,20 +70,20 @@ FORCE:
 # xschem exits 0 when a size cannot be read and writes "?" or the tcleval text in its place;
 # top_is_subckt makes the top level a .subckt in the symbol's pin order
 SCHEMATIC_RUN = build/xschem/$*
-$(SCHEMATIC_NETLISTS): build/netlist/%.spice: design/%.sch design/%.sym build/xschem/params_path $(PARAMS)
+$(SCHEMATIC_NETLISTS): build/netlist/%.spice: design/%.sch design/%.sym build/xschem/params_path $(PARAMS) $(wildcard design/*.sym)
 	@mkdir -p $(SCHEMATIC_RUN) build/netlist build/log $(HOME)/.xschem
 	@xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
-		--tcl 'set undo_type memory; set bespice_listen_port {}; set top_is_subckt 1; if {[catch {source $(abspath $(PARAMS))} problem]} {puts stderr "$(PARAMS): $$problem"; exit 1}' \
+		--tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath design); set bespice_listen_port {}; set top_is_subckt 1; if {[catch {source $(abspath $(PARAMS))} problem]} {puts stderr "$(PARAMS): $$problem"; exit 1}' \
 		-o $(SCHEMATIC_RUN) -N $*.spice design/$*.sch >build/log/$*.xschem.log 2>&1 \
 		|| { tail -n 5 build/log/$*.xschem.log >&2; echo "$*: xschem failed" >&2; exit 1; }
-	@sed -n '/^\.subckt /,/^\.ends/p' $(SCHEMATIC_RUN)/$*.spice >$(SCHEMATIC_RUN)/subckt.spice
-	@test "$$(grep -c '^\.subckt ' $(SCHEMATIC_RUN)/subckt.spice)" = 1 || { echo "$*: not one .subckt in $(SCHEMATIC_RUN)/$*.spice" >&2; exit 1; }
+	@sed -n '/^\.subckt $* /,/^\.ends/p' $(SCHEMATIC_RUN)/$*.spice >$(SCHEMATIC_RUN)/subckt.spice
+	@test "$$(grep -c '^\.subckt ' $(SCHEMATIC_RUN)/subckt.spice)" = 1 || { echo "$*: not one .subckt $* in $(SCHEMATIC_RUN)/$*.spice" >&2; exit 1; }
 	@pins="$$(sed -n 's/^B 5 .*{name=\([^ }]*\).*/\1/p' design/$*.sym | tr '\n' ' ')"; \
 	ports="$$(sed -n 's/^\.subckt $* //p' $(SCHEMATIC_RUN)/subckt.spice) "; \
 	test "$$ports" = "$$pins" || { echo "$*: ports '$$ports' differ from symbol pins '$$pins'" >&2; exit 1; }
 	@! grep -nE 'tcleval|=\?|(^| )(W|L|nf)=([^0-9.]|$$)' $(SCHEMATIC_RUN)/subckt.spice >&2 || { echo "$*: size not read from $(PARAMS)" >&2; exit 1; }
-	@test "$$(grep -c '^X' $(SCHEMATIC_RUN)/subckt.spice)" = "$$(grep -c '^C {sky130_fd_pr/' design/$*.sch)" \
-		|| { echo "$*: device count differs from design/$*.sch" >&2; exit 1; }
+	@test "$$(grep -ci '^X' $(SCHEMATIC_RUN)/subckt.spice)" = "$$(grep -c '^C {\(sky130_fd_pr/\|[a-z_0-9]*\.sym\)' design/$*.sch)" \
+		|| { echo "$*: device and cell count differs from design/$*.sch" >&2; exit 1; }
 	@cp $(SCHEMATIC_RUN)/subckt.spice $@
 	@echo "netlisted $* with $(PARAMS)"
 

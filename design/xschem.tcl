@@ -177,3 +177,27 @@ proc parts {x y columns entries} {
         incr index
     }
 }
+
+# an instance of a project cell, its symbol read from design/CELL.sym, with a
+# label on every pin; pins are name-net pairs and every pin of the symbol needs one
+proc cell {name cell x y pins} {
+    set handle [open [file join $::design $cell.sym]]
+    set text [read $handle]
+    close $handle
+    set offsets {}
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) } $line -> x1 y1 x2 y2 pin]} {
+            dict set offsets $pin [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+        }
+    }
+    if {[lsort [dict keys $offsets]] ne [lsort [dict keys $pins]]} {
+        error "$name: pins [lsort [dict keys $pins]] differ from $cell.sym's [lsort [dict keys $offsets]]"
+    }
+    lappend ::lines "C {$cell.sym} $x $y 0 0 {name=$name}"
+    foreach {pin net} $pins {
+        lassign [dict get $offsets $pin] dx dy
+        set px [expr {$x + round($dx)}]
+        set py [expr {$y + round($dy)}]
+        label $px $py $net [expr {$dx < 0 ? "left" : "right"}]
+    }
+}

@@ -5,8 +5,9 @@ The table lists each finding of the design review with the case that fails,
 its severity, the fix carried into the design and the test or run of this
 project that must cover it. A row is marked open while the part it concerns is
 not built. The differential-pair and mirror primitives, the transconductor, the
-bias block, the VCM reference and the limiter (at schematic level) are built,
-and R1 to R5 and R8 name the runs that now cover their part.
+bias block, the VCM reference, the limiter and the oscillator loop (at
+schematic level) are built, and the rows name the runs that now cover their
+part.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +131,12 @@ and R1 to R5 and R8 name the runs that now cover their part.
        frequency at every corner and sample.
      - a measurement test on a decaying ideal loop that must print no
        frequency
-     - open (oscillator benches not built)
+     - ``bench/qosc/measure.inc`` prints a frequency only for a sustained
+       oscillation; tests ``measure_loop_decaying`` (epsilon -0.05 prints
+       nothing) and ``measure_sustained_limit`` (1.8 % prints, 2.2 % does
+       not). The run20 trim steps last 1.5 us. The bottom of the sweep is
+       open (tune bench not built); ``bench/qosc/excess.sp`` gives the loop's
+       excess there, 0.068 at ss_cold.
    * - R7
      - With 10 mV of DC offset between I and Q, crossings taken at VCM give
        87.8 deg on rising edges and 100.6 deg on falling edges, while the
@@ -140,7 +146,12 @@ and R1 to R5 and R8 name the runs that now cover their part.
        I and Q, taken by ngspice fourier over one window at the measured
        frequency.
      - a measurement test with a known phase and a known I/Q offset
-     - open (measurement includes not built)
+     - Done: ``measure.inc`` takes the phases of one ``fourier`` of both
+       nodes; tests ``measure_quadrature_lag`` (87 and 93 degrees give 3),
+       ``measure_q_leading`` (177, never 3) and ``measure_offset`` (10 mV of
+       offset moves the figure by less than 0.1 degree). The planted fault
+       ``measure_quadrature_wrap`` folds a leading Q onto the lagging case
+       and fails ``measure_q_leading``.
    * - R8
      - A passive PMOS stack for VCM draws 45 nA at ss cold and 42.7 uA at ff
        hot per 8 um of width. Sized for 30 uA at ff hot, it needs 2.6 us to
@@ -156,7 +167,9 @@ and R1 to R5 and R8 name the runs that now cover their part.
        with four transconductor inputs on VCM and the limiter on the taps,
        gives 231 ns of settling at ss_cold against 100 ns (missed, listed;
        76 ns with the taps unloaded) and 9.80 uA at ff_hot (commit 13acb38).
-       The start-up and active-current rows are open (oscillator not built).
+       With 2 pF on VCM and the divider 6 % longer, 174 ns and 9.79 uA. The
+       run20 bench, from the sleep state, gives start-up of 0.32 us at
+       ss_cold and 239 uA at ff_hot (267 uA at ss_hot), both met.
    * - R9
      - Halving only the input pair of gm2 lowers the top of the sweep by 10.4
        to 10.7 % at ss_hot, and the fault goes unseen once the margin exceeds
@@ -191,7 +204,10 @@ and R1 to R5 and R8 name the runs that now cover their part.
        fraction of the period (T/250). The CI time is measured at the first
        qosc landing against the limit of 60 minutes on two cores.
      - CI time in the closing note of each qosc issue
-     - open (oscillator not built)
+     - The run20 bench steps at 0.2 ns (T/250) and takes 30 to 45 s per
+       corner or sample on one core. The CI time of the first landing
+       (five corners and 30 samples of run20) is in the closing note of the
+       issue that built the loop.
 
 Second review of the plan
 -------------------------
@@ -277,7 +293,11 @@ the shortest run that could be made here showed. The study decks are run with
        later half-cycle peak stays within 10 % of the final amplitude, and the
        other is where every later period stays within 1 % of the final
        period.
-     - open (oscillator benches not built), listed in signoff/pending
+     - Done in ``bench/qosc/measure.inc``. Tests
+       ``measure_startup_envelope`` (the hand-calculated time within one
+       period) and ``measure_startup_later_of_two`` (the period's instant
+       when the period settles later, the amplitude's when it settles
+       later), and the bands just inside and past 10 % and 1 %.
    * - C4
      - In the run20 trim search, the ngspice ``reset`` command evaluates the
        ``agauss()`` mismatch parameters again, and each trim step may then
@@ -295,9 +315,10 @@ the shortest run that could be made here showed. The study decks are run with
        ``signoff sim --samples 300`` from a scratch copy with a temporary
        ``[[bench]]`` entry, printed the same imbalance before and after
        ``reset`` and ``alterparam`` in each of the 300 samples. The fixed
-       circuit is therefore already handled by signoff. The frequency check
-       in the final run is open (run20 bench not built), listed in
-       signoff/pending.
+       circuit is therefore already handled by signoff. The final run of
+       ``bench/qosc/run20.sp`` measures the frequency again and prints no
+       figure beyond 1 % of 20 MHz (test ``run20_without_a_trim_prints_nothing``
+       with a stand-in that drifts 3 % after the trim).
 
 Third review
 ------------
@@ -325,11 +346,12 @@ and the status says what was done here.
        0.134. D2's body at vss gives most of the second harmonic; with its
        body on its source the review's loop gave 1.94 % at 0.11.
      - Breaks thd_i where epsilon at 20 MHz exceeds about 0.125.
-     - Open, listed. The excess at 20 MHz runs to 0.126 at ff_hot. D2 and
-       its replica with their bodies on their sources were tried in
-       ``bench/qosc/limiter.sp`` at ss_cold: the move of VREF_H rose from 15
-       to 28 mV and the loop from 368 to 393 mVpp, so the change was not
-       kept. THD is measured by the run20 bench, which is not built.
+     - Holds, and worse in the loop. D2 and its replica with their bodies
+       on their sources were tried in ``bench/qosc/limiter.sp`` at ss_cold:
+       the move of VREF_H rose from 15 to 28 mV and the loop from 368 to
+       393 mVpp, so the change was not kept. The run20 bench measures THD of
+       I at about 0.27 of the loop's excess; thd_i misses at ff_cold and
+       ff_hot and in 15 of 30 samples (listed, ``doc/qosc.rst``).
    * - D2
      - THD moves by 0.8 to 1.7 points when both knees shift by 10 to 20 mV
        against the mean of out_i. The taps come from the divider while VCM
@@ -379,12 +401,15 @@ and the status says what was done here.
      - D1 and D2 put 0.46 to 0.59 pF of voltage-dependent capacitance on
        out_i.
      - Risks tuning_high and thd_i.
-     - Open, listed. Not yet in the node capacitance budget.
+     - Done: ``bench/qosc/nodecap.sp`` measures 645 fF of parasitic
+       capacitance on out_i at tt, most of it the limiter's, and C2 is sized
+       to the rest of 1 pF. It is taken at rest (fourth review, E8).
    * - D9
      - The active current is about 200 uA at tt and 260 uA at the ss_hot
        trim by estimate.
      - Risks active_current.
-     - Open, listed.
+     - Measured by the run20 bench: 214 uA at tt and 267 uA at the ss_hot
+       trim (11.4 uA), met. Not tallied branch by branch.
    * - D10
      - The shared cut switch of the reference amplifiers, 4 um wide, drops
        several mV at the top of the sweep, out of VREF_L's margin.
@@ -395,3 +420,87 @@ and the status says what was done here.
      - Minor.
      - Open, listed. The wake is still stated as line voltage.
 
+
+Fourth review
+-------------
+
+The oscillator loop changed the architecture: gm3 and gm4 as units of a
+scaled transconductor, the sizing rule with the output conductance of the
+actual loads, C1 and C2 from a node-capacitance bench, 2 pF on VCM, the
+transconductor's mirror at 3 uA/um and an excess target of 0.10. A review
+that saw only the architecture, the locked specification and a summary of
+the loop as built with its first figures found the cases below. It worked
+from the summary's figures and from ideal behavioural loops and one device
+run of its own. The status says what was done here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 43
+
+   * - ID
+     - Case
+     - Severity
+     - Status
+   * - E1
+     - The loop's excess spreads about threefold over the corners, mostly
+       with the phase lag of gm1 and gm2. An ideal loop with the
+       exponential limiter gives THD of I of 0.17 to 0.20 of epsilon, so
+       even a clean limiter misses at the ff_hot excess. The excess target
+       shifts every corner alike and cannot close both ends.
+     - Breaks thd_i, thd_q and their _mc rows.
+     - Holds. Listed with the attempts of ``doc/qosc.rst``. The proposed
+       fixes (omega_z of gm1 and gm2 at ff_hot raised to about 460 MHz or
+       more, or the planned amplitude loop) are not tried.
+   * - E2
+     - out_i settles at VCM plus gm1's offset while the knees sit at VCM
+       +- E. In the review's loop an offset of 10.8 mV (one sigma) raises
+       THD of I from 2.07 to 2.66 %, and 21.6 mV to 3.71 %.
+     - Breaks thd_i_mc, risks thd_i at ff_hot.
+     - Holds; it is the third review's D2 (listed). Replicas referred to a
+       low-passed out_i are proposed and not tried.
+   * - E3
+     - THD of Q is close to that of I at ss_cold and ff_hot, so the
+       transconductors compress at 1.6 to 2.4 times E, beyond the +-E at
+       which their linearity is checked.
+     - Risks thd_q and the amplitude stretch rows.
+     - Holds. The amplitude rows are listed at the ff corners.
+   * - E4
+     - The quadrature error follows the lag of gm1, 0.13 to 4.23 degrees
+       over the corners, so a fixed lead would leave about +-2 degrees.
+     - Breaks quadrature at ff_hot.
+     - Holds, listed. The dominant pole at ff_hot is not yet found.
+   * - E5
+     - The sizing's table was 0.025 to 0.051 high at ss_cold at 20 MHz, so
+       the bottom of the sweep there may fall under 0.065.
+     - Risks tuning_low at ss_cold.
+     - Run: ``bench/qosc/excess.sp`` (row loop_excess) gives 0.068 at the
+       ss_cold bottom with the committed design, met. The tune bench is not
+       built.
+   * - E6
+     - At ss_hot the tt law puts the top of the sweep (26.5 uA) near 39 MHz.
+     - Risks tuning_high.
+     - Open: the tune bench is not built.
+   * - E7
+     - A Fourier window 1 % off frequency, or a frequency from opposite
+       edges with an offset, falsifies quadrature and THD. The trim must
+       fail a step without a frequency.
+     - Risks false passes.
+     - ``measure.inc`` takes the frequency from rising crossings of I in the
+       run that it measures, and ``run20.sp`` prints nothing when a step has
+       no sustained oscillation or the final run is more than 1 % off (tests
+       ``run20_trim_known_answer``, ``run20_without_a_trim_prints_nothing``).
+       The 1 % period band of the start-up is the second review's C3 and
+       stays in the figure.
+   * - E8
+     - The unit's clamped devices are not scaled with it, and five small
+       units carry the net excess; the scalar sizing model missed the real
+       excess; C2 is sized at rest while the limiter's capacitance rises by
+       about a quarter at the peak.
+     - Minor to risks thd_i_mc.
+     - Holds. The real excess is now measured at every corner and sweep
+       point by ``bench/qosc/excess.sp``; sizing from it is not done.
+   * - E9
+     - 267 uA at ss_hot leaves 33 uA for any fix, and the sleep current of
+       the block is not measured.
+     - Risks active_current and sleep_current.
+     - Open: the sleep bench is not built (listed).

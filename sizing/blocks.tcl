@@ -72,7 +72,7 @@ block kick 1.0 0.5 1
 # ff_hot, so that the taps settle within about 30 ns under the limiter's
 # amplifier inputs; the middle tap sits below VCM by the follower's offset at
 # ss_cold, where the drains of its pair differ by about 0.12 V
-set divider_length 50.0
+set divider_length 53.0
 set vcm_slow_vdd 1.14
 set vcm_target 0.425
 set vcm_excursion 0.110
@@ -100,7 +100,7 @@ block follower_diode 4.0 0.5 1
 block follower_sink [expr {4.0 * $follower_ratio}] 0.5 $follower_ratio
 block follower_link 8.0 0.35 2
 block vcm_hold 1.0 1.0 1
-lappend ::qosc_out vcm_cap_w 14.0 vcm_cap_l 14.0
+lappend ::qosc_out vcm_cap_w 31.0 vcm_cap_l 31.0
 
 # wake boost: the mirror's gate line passes an nmos switch, which cannot carry
 # it far above 0.5 V at ss_cold, so the follower alone sinks a few uA; an
@@ -109,3 +109,8 @@ block boost_detector_p 2.0 1.0 1
 block boost_detector_n 2.0 1.0 1
 block boost 16.0 0.35 4
 block boost_switch 4.0 0.15 1
+
+# the loop: hold switches of out_i and out_q (pfet, off while running, so a
+# long one for its leakage into the nodes at ff_hot); C1 and C2 are written by
+# sizing/loop.tcl from the node capacitance table
+block hold 1.0 0.5 1

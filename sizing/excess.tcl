@@ -161,7 +161,7 @@ foreach corner $corners {
     }
 }
 
-# 2 Omega/omega_z, 4/A0 and G_L0/gm at one corner and ibias
+# 2 Omega/omega_z, G0/gm of one transconductor and G_L0/gm at one corner and ibias
 proc excess_terms {corner ibias} {
     set rows [dict get $::char_rows $corner]
     set where "$corner in $::char_table"
@@ -171,7 +171,7 @@ proc excess_terms {corner ibias} {
     set gl0 [at_ibias [dict get $::limiter_rows $corner] gl0_us $ibias "$corner in $::limiter_table"]
     set omega [expr {$gm * 1e-6 / $::cint}]
     set phase [expr {2 * $omega / (2 * $::pi * $fz * 1e6)}]
-    return [list $phase [expr {4 * $g0 / $gm}] [expr {$gl0 / $gm}]]
+    return [list $phase [expr {$g0 / $gm}] [expr {$gl0 / $gm}]]
 }
 
 # sweep: the least 10 MHz and the greatest 40 MHz current over the corners
@@ -188,22 +188,44 @@ set greatest_high [tcl::mathfunc::max {*}$highs]
 set ibias_low [format %.1f [expr {floor($sweep_low_margin * $least_low * 10 + 1e-9) / 10}]]
 set ibias_high [format %.1f [expr {ceil($sweep_high_margin * $greatest_high * 2 - 1e-9) / 2}]]
 
-# r3 - r4 from the tt 20 MHz point; the smaller of the two is ratio_least
+# r3 - r4 from the tt 20 MHz point; gm3 and gm4 are made of one unit, the
+# transconductor scaled by abs(r3 - r4), so that their difference is exactly one
+# unit; the smaller of the two has the fewest units that reach ratio_least.
+# The output conductance loads the nodes once for gm1 and gm2 and once per unit
+# for gm3 and gm4, not four times G0 as eq. (8) has it for four equal
+# transconductors; the unit count follows the unit, so a few passes settle it
 set ibias_mid [ibias_at [dict get $char_rows tt] gm_us $gm_mid_us "tt in $char_table"]
-lassign [excess_terms tt $ibias_mid] phase loss limiter
-set difference [expr {$epsilon_target - $phase + $loss + $limiter}]
-set r4 [format %.4f [expr {max($ratio_least, $ratio_least - $difference)}]]
-set r3 [format %.4f [expr {$r4 + $difference}]]
+lassign [excess_terms tt $ibias_mid] phase output_load limiter
+set loads 4.0
+for {set pass 0} {$pass < 8} {incr pass} {
+    set difference [expr {$epsilon_target - $phase + $loads * $output_load + $limiter}]
+    set unit [format %.4f [expr {abs($difference)}]]
+    if {$unit < 0.02} {
+        stop [format "r3 - r4 = %.4f at tt 20 MHz: a unit under 0.02 of the transconductor is too small to draw" $difference]
+    }
+    set fewer [expr {int(ceil($ratio_least / $unit - 1e-9))}]
+    if {$difference > 0} {
+        set units3 [expr {$fewer + 1}]
+        set units4 $fewer
+    } else {
+        set units3 $fewer
+        set units4 [expr {$fewer + 1}]
+    }
+    set loads [expr {2 + ($units3 + $units4) * $unit}]
+}
+set r3 [format %.4f [expr {$units3 * $unit}]]
+set r4 [format %.4f [expr {$units4 * $unit}]]
 
 # epsilon at every corner and point with these r3 and r4
 puts [format "r3 = %s" $r3]
 puts [format "r4 = %s" $r4]
-puts [format "%-8s %-6s %8s %11s %7s %7s %8s" corner point ibias_ua 2Omega/wz 4/A0 GL0/gm epsilon]
+puts [format "%-8s %-6s %8s %11s %7s %7s %8s" corner point ibias_ua 2Omega/wz G0s/gm GL0/gm epsilon]
 set least {}
 foreach corner $corners {
     set mid [ibias_at [dict get $char_rows $corner] gm_us $gm_mid_us "$corner in $char_table"]
     foreach point {bottom 20mhz top} ibias [list $ibias_low $mid $ibias_high] {
-        lassign [excess_terms $corner $ibias] phase loss limiter
+        lassign [excess_terms $corner $ibias] phase output_load limiter
+        set loss [expr {$loads * $output_load}]
         set epsilon [expr {$r3 - $r4 + $phase - $loss - $limiter}]
         puts [format "%-8s %-6s %8.3f %11.4f %7.4f %7.4f %8.4f" $corner $point $ibias $phase $loss $limiter $epsilon]
         if {$least eq "" || $epsilon < [lindex $least 0]} {
@@ -218,7 +240,15 @@ if {$least_epsilon < $epsilon_floor} {
         $least_epsilon $least_corner $least_point $least_ibias $epsilon_floor]
 }
 
+# local slope of ibias against frequency at tt, for the first step of the 20 MHz trim
+set tt_rows [dict get $char_rows tt]
+set tune_exponent [expr {log([ibias_at $tt_rows fosc_mhz 22.0 "tt in $char_table"] / [ibias_at $tt_rows fosc_mhz 18.0 "tt in $char_table"]) / log(22.0 / 18.0)}]
+
+lappend ::qosc_out tune_exponent [format %.4f $tune_exponent]
 lappend ::qosc_out epsilon_target $epsilon_target
+lappend ::qosc_out unit $unit
+lappend ::qosc_out units3 $units3
+lappend ::qosc_out units4 $units4
 lappend ::qosc_out r3 $r3
 lappend ::qosc_out r4 $r4
 lappend ::qosc_out gm3_us [format %.2f [expr {$r3 * $gm_mid_us}]]

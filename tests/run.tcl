@@ -718,7 +718,7 @@ proc excess_run {case char limiter} {
     return [list $status $output $out]
 }
 
-# ibias, 2 Omega/omega_z, 4/A0, G_L0/gm and epsilon of each corner and point printed
+# ibias, 2 Omega/omega_z, G0s/gm, G_L0/gm and epsilon of each corner and point printed
 proc excess_rows {output} {
     set rows {}
     foreach line [split $output \n] {
@@ -739,12 +739,13 @@ proc excess_least {case output} {
 # is the log midpoint of the 4 and 16 uA rows, so each column is the mean of the two
 #   gm = (100 + 151.3274) / 2 = 125.6637 uS, 2 pi 20 MHz x 1 pF
 #   2 Omega/omega_z = 2 x 20 MHz / ((200 + 300) / 2 MHz) = 0.16
-#   4/A0 = 4 x (1.5133 + 3.5133) / 2 / 125.6637 = 0.08
+#   G0/gm = (3.0265 + 7.0265) / 2 / 125.6637 = 0.04
 #   G_L0/gm = (4.0265 + 6.0265) / 2 / 125.6637 = 0.04
-#   r3 - r4 = 0.08 - 0.16 + 0.08 + 0.04 = 0.04, so r4 = 0.1, r3 = 0.14, gm3 = 17.59 uS,
-#   gm4 = 12.57 uS and epsilon = 0.08
-# without G_L0 r3 would be 0.10; with the phase term doubled r4 would be 0.22, with
-# 4/A0 doubled r3 would be 0.22 and with G_L0/gm doubled 0.18
+#   with a unit of 0.05, gm4 is two units (the fewest that reach 0.1) and gm3 three,
+#   so the nodes carry 2 + 5 x 0.05 = 2.25 output conductances, 0.09 of gm
+#   r3 - r4 = 0.08 - 0.16 + 0.09 + 0.04 = 0.05, the unit assumed, so r4 = 0.1,
+#   r3 = 0.15, gm3 = 18.85 uS, gm4 = 12.57 uS and epsilon = 0.08
+# without G_L0 r3 - r4 would be 0.01 (refused as a unit under 0.02)
 # sweep: fosc 10 MHz at 4^((10 - 6.3662) / 9.5493) = 1.6945 uA, 0.8 x that is 1.3556,
 # so 1.3 uA; 40 MHz at 16 x 4^((40 - 24.0845) / 39.5775) = 27.94 uA, 1.1 x that is
 # 30.73, so 31.0 uA
@@ -752,22 +753,22 @@ test sizing_excess_known_answer {
     lassign [excess_run known tests/cases/excess_char.tbl tests/cases/excess_limiter.tbl] status output out
     check {$status == 0} "known: size.tcl failed: $output"
     set found [figures $output]
-    foreach {name expected} {r3 0.14 r4 0.1} {
+    foreach {name expected} {r3 0.15 r4 0.1} {
         set value [figure $found $name known]
         check {[near_pct $value $expected 1]} "known: printed $name = $value, expected $expected"
     }
     set rows [excess_rows $output]
     check {[dict exists $rows tt 20mhz]} "known: no tt 20mhz row in '$output'"
     lassign [dict get $rows tt 20mhz] ibias phase loss limiter epsilon
-    foreach {name value expected} [list ibias_ua $ibias 8.0 2Omega/wz $phase 0.16 4/A0 $loss 0.08 \
+    foreach {name value expected} [list ibias_ua $ibias 8.0 2Omega/wz $phase 0.16 G0s/gm $loss 0.09 \
             GL0/gm $limiter 0.04 epsilon $epsilon 0.08] {
         check {[near_pct $value $expected 1]} "known: tt 20mhz $name = $value, expected $expected"
     }
     set params [sizing_params $out qosc]
     check {[dict exists $params knee_fraction]} "known: $out has no qosc knee_fraction"
     set knee_ua [expr {[dict get $params knee_fraction] * 8.0}]
-    foreach {name expected} [list epsilon_target 0.08 r3 0.14 r4 0.1 gm3_us 17.59 gm4_us 12.57 ibias20_ua 8.0 \
-            ibias_low_ua 1.3 ibias_high_ua 31.0 knee_ua $knee_ua] {
+    foreach {name expected} [list epsilon_target 0.08 unit 0.05 units3 3 units4 2 r3 0.15 r4 0.1 gm3_us 18.85 \
+            gm4_us 12.57 ibias20_ua 8.0 ibias_low_ua 1.3 ibias_high_ua 31.0 knee_ua $knee_ua] {
         check {[dict exists $params $name]} "known: $out has no qosc $name"
         set value [dict get $params $name]
         check {[near_pct $value $expected 1]} "known: $out has $name $value, expected $expected"
@@ -776,14 +777,14 @@ test sizing_excess_known_answer {
 
 # excess_limiter_ss_hot.tbl adds 0.010 gm to gl0 at ss_hot and 0.005 gm at ff_cold,
 # which takes as much off epsilon at every point: least 0.0700 at ss_hot 20mhz, ahead
-# of ff_cold's 0.0750. excess_limiter_ff_cold.tbl adds 0.005 gm at ss_hot and 0.025 gm
-# at ff_cold on the 1 and 4 uA rows only, so the ff_cold bottom (1.3 uA, 0.0929 at tt)
-# falls to 0.0679 and its 20 MHz point by 0.025 x 100 / 2 / 125.66 to 0.0701, behind
-# ss_hot's 0.0750
+# of ff_cold's 0.0750. excess_limiter_ff_cold.tbl adds 0.005 gm at ss_hot, and at
+# ff_cold 0.03 gm on the 1 uA row and 0.025 gm on the 4 uA row, so the ff_cold bottom
+# (1.3 uA, 0.0962 at tt) falls by (1.2 + 0.1893 x 1.3) / 51.36 to 0.0681 and its
+# 20 MHz point by 0.025 x 100 / 2 / 125.66 to 0.0701, behind ss_hot's 0.0750
 test sizing_excess_least_in_either_order {
     foreach {case least corner point} {
         ss_hot 0.0700 ss_hot 20mhz
-        ff_cold 0.0679 ff_cold bottom
+        ff_cold 0.0681 ff_cold bottom
     } {
         lassign [excess_run least_$case tests/cases/excess_char.tbl tests/cases/excess_limiter_$case.tbl] \
             status output out
@@ -846,7 +847,7 @@ test sizing_excess_floor {
     check {$corner eq "ss_hot" && $point eq "20mhz" && [near_pct $epsilon 0.066 1]} \
         "least_0p066: least printed $epsilon at $corner $point, expected 0.066 at ss_hot 20mhz"
     set params [sizing_params $out qosc]
-    foreach {name expected} {r3 0.14 r4 0.1 gm3_us 17.59 gm4_us 12.57 epsilon_least 0.066} {
+    foreach {name expected} {r3 0.15 r4 0.1 gm3_us 18.85 gm4_us 12.57 epsilon_least 0.066} {
         check {[dict exists $params $name]} "least_0p066: $out has no qosc $name"
         set value [dict get $params $name]
         check {[near_pct $value $expected 1]} "least_0p066: $out has $name $value, expected $expected"
@@ -1195,6 +1196,368 @@ test pending_check_refuses_bad_rows {
         check {[llength [pending_problems tests/cases/$case]] > 0} "$case passed the pending check"
     }
     check {[catch {pending_problems tests/cases/no_such_pending.txt}]} "a missing pending file passed"
+}
+
+# the oscillator's measurement script, bench/qosc/measure.inc, on ideal signals of known answer
+
+set measure_names {frequency_mhz quad_error_deg thd_i_pct thd_q_pct startup_us amp_i_mvpp amp_q_mvpp active_ua}
+set measure_wt {2 * 3.141592653589793 * 20e6 * time}
+
+# a deck of tests/cases with $ROOT and its placeholders filled, run by ngspice
+proc measure_deck {case name {values {}}} {
+    set text [string map [concat [list {$ROOT} $::root] $values] [slurp tests/cases/$case.sp]]
+    set path [file join $::work $name.sp]
+    spit $path $text
+    lassign [run ngspice -b $path] status output
+    spit [file join $::work $name.out] $output
+    check {$status == 0} "$name: ngspice exited with status $status"
+    return [list $output [figures $output]]
+}
+
+# the sign-off voids a run on an ngspice error or a failed meas, and judges every name = number line
+proc measure_clean {name output} {
+    foreach line [split $output \n] {
+        check {![regexp -nocase {^\s*error|failed} $line]} "$name: '$line'"
+    }
+    foreach figure [dict keys [figures $output]] {
+        check {$figure in $::measure_names} "$name: printed $figure"
+    }
+}
+
+proc measure_silent {name found} {
+    foreach figure $::measure_names {
+        check {![dict exists $found $figure]} "$name: printed [printed $found $figure]"
+    }
+}
+
+proc measure_sine {name values} {
+    set defaults {@OFFSET_I@ 0.6 @OFFSET_Q@ 0.6 @H3@ 0 @LAG@ 87}
+    lassign [measure_deck measure_sine $name [dict merge $defaults $values]] output found
+    measure_clean $name $output
+    return $found
+}
+
+# out_i = 0.6 + envelope sin(phase), out_q 90 degrees behind
+proc measure_envelope {name envelope phase} {
+    lassign [measure_deck measure_envelope $name [list @ENVELOPE@ $envelope @PHASE@ $phase]] output found
+    measure_clean $name $output
+    return [list $output $found]
+}
+
+proc measure_startup {name envelope phase expected} {
+    set found [lindex [measure_envelope $name $envelope $phase] 1]
+    set value [figure $found startup_us $name]
+    check {[near $value $expected 0.05]} "$name: startup_us = $value, expected $expected within one period"
+}
+
+test measure_quadrature_lag {
+    foreach lag {87 93} {
+        set found [measure_sine measure_lag_$lag [list @LAG@ $lag]]
+        set value [figure $found quad_error_deg lag_$lag]
+        check {[near $value 3 0.05]} "Q lagging I by $lag deg: quad_error_deg = $value, expected 3"
+        set value [figure $found frequency_mhz lag_$lag]
+        check {[near $value 20 0.002]} "Q lagging I by $lag deg: frequency_mhz = $value, expected 20"
+        foreach name {amp_i_mvpp amp_q_mvpp} {
+            set value [figure $found $name lag_$lag]
+            check {[near $value 400 0.5]} "Q lagging I by $lag deg: $name = $value, expected 400"
+        }
+    }
+}
+
+test measure_q_leading {
+    foreach {lead expected} {87 177 90 180} {
+        set found [measure_sine measure_lead_$lead [list @LAG@ -$lead]]
+        if {[dict exists $found quad_error_deg]} {
+            set value [dict get $found quad_error_deg]
+            check {[near $value $expected 0.05]} "Q leading I by $lead deg: quad_error_deg = $value, expected $expected"
+        }
+    }
+}
+
+# the same pair as measure_quadrature_lag at 87 deg, with dc offsets
+test measure_offset {
+    set base [figure [measure_sine measure_offset_none {}] quad_error_deg offset_none]
+    foreach {case values} {
+        between {@OFFSET_I@ 0.605 @OFFSET_Q@ 0.595}
+        i_alone {@OFFSET_I@ 0.61}
+        q_alone {@OFFSET_Q@ 0.61}
+    } {
+        set value [figure [measure_sine measure_offset_$case $values] quad_error_deg offset_$case]
+        check {abs($value - $base) <= 0.1} "10 mV offset, $case: quad_error_deg = $value against $base without"
+    }
+}
+
+# a third harmonic of 4 mV on 200 mV
+test measure_thd {
+    set found [measure_sine measure_thd_2pct {@H3@ 0.004}]
+    set value [figure $found thd_i_pct thd_2pct]
+    check {[near $value 2 0.1]} "thd_i_pct = $value, expected 2"
+    set value [figure $found thd_q_pct thd_2pct]
+    check {abs($value) < 0.05} "thd_q_pct = $value on a pure Q, expected near 0"
+}
+
+test measure_loop_decaying {
+    lassign [measure_deck measure_loop measure_loop_decaying {@EPSILON@ -0.05}] output found
+    measure_clean measure_loop_decaying $output
+    measure_silent measure_loop_decaying $found
+    check {[string first "measure: not sustained" $output] >= 0} "a decaying loop gave no 'measure: not sustained' line"
+}
+
+# gm / (2 pi 1 pF) = 20 MHz; the cubic term shortens the period by about epsilon^2 / 16
+test measure_loop_limited {
+    lassign [measure_deck measure_loop measure_loop_limited {@EPSILON@ 0.05}] output found
+    measure_clean measure_loop_limited $output
+    set value [figure $found frequency_mhz loop_limited]
+    check {[near_pct $value 20 0.5]} "frequency_mhz = $value, expected 20 within 0.5 %"
+}
+
+# with exp(r t), the mean amplitude of five periods is exp(5 r T) times that of the five before
+test measure_sustained_limit {
+    foreach {change sustained} {1.018 1 1.022 0} {
+        set name measure_sustained_$change
+        lassign [measure_envelope $name "0.15 * exp(log($change) / 250e-9 * time)" $::measure_wt] output found
+        if {$sustained} {
+            foreach figure [lrange $::measure_names 0 end-1] {
+                figure $found $figure $name
+            }
+        } else {
+            measure_silent $name $found
+            check {[string first "measure: not sustained" $output] >= 0} "$name: no 'measure: not sustained' line"
+        }
+    }
+}
+
+# the envelope 0.2 (1 - exp(-(t - 0.1 us) / 0.25 us)) brings the peaks within 10 % at
+# 0.1 + 0.25 ln 10 = 0.6756 us; those of sin(2 pi 20 MHz t) lie at 12.5 ns + k 25 ns,
+# so the first settled one is at 0.6875 us (0.6625 us is 10.5 % low), and the period
+# holds from the first one on: startup_us = 0.6875 - 0.010 = 0.6775
+test measure_startup_envelope {
+    set settled [expr {0.1 + 0.25 * log(10)}]
+    set expected [expr {0.0125 + 0.025 * ceil(($settled - 0.0125) / 0.025) - 0.01}]
+    measure_startup measure_startup_envelope "time < 100e-9 ? 0 : 0.2 * (1 - exp(-(time - 100e-9) / 250e-9))" \
+        $::measure_wt $expected
+}
+
+# both from t0 = 0.1 us at the frequency f (1 + d exp(-(t - t0) / tau_f)), d = 0.2; a
+# period is 1 / (1 + d) of the final one, within 1 % once d <= 0.0101
+# period later: tau_a = 50 ns brings the peaks into the band at t0 + 0.05 ln 10 = 0.215 us,
+# tau_f = 0.3 us the periods at t0 + 0.3 ln(0.2 / 0.0101) = 0.9957 us, and the first period
+# centred past that ends half to one and a half periods later: startup_us = 0.9957 + 0.05
+# - 0.010 = 1.0357
+# amplitude later: tau_f = 50 ns settles the periods at t0 + 0.05 ln(0.2 / 0.0101) = 0.249 us,
+# tau_a = 0.4 us the peaks at t0 + 0.4 ln 10 = 1.0210 us; the glide advances the phase by
+# 2 pi f d tau_f, so the peaks lie at t0 - d tau_f + (2 m + 1) T / 4 = 0.0900 us + 12.5 ns
+# + m 25 ns, the first settled one at 1.0275 us: startup_us = 1.0175
+test measure_startup_later_of_two {
+    set period_settled [expr {0.1 + 0.3 * log(0.2 / 0.0101)}]
+    set amplitude_settled [expr {0.1 + 0.4 * log(10)}]
+    set peak [expr {0.09 + 0.0125 + 0.025 * ceil(($amplitude_settled - 0.09 - 0.0125) / 0.025)}]
+    foreach {case tau_a tau_f expected} [list \
+        period_later 50e-9 300e-9 [expr {$period_settled + 0.05 - 0.01}] \
+        amplitude_later 400e-9 50e-9 [expr {$peak - 0.01}] \
+    ] {
+        set envelope "time < 100e-9 ? 0 : 0.2 * (1 - exp(-(time - 100e-9) / $tau_a))"
+        set phase "time < 100e-9 ? 0 : 2 * 3.141592653589793 * 20e6 * (time - 100e-9 + 0.2 * $tau_f * (1 - exp(-(time - 100e-9) / $tau_f)))"
+        measure_startup measure_startup_$case $envelope $phase $expected
+    }
+}
+
+# 0.2 V (1 + overshoot) up to 0.3 us, falling linearly to 0.2 V at 0.7 us
+# 9.5 %: every peak lies in the band, so start-up ends with the first period, at the
+# second rising crossing after 10 ns: startup_us = 0.100 - 0.010 = 0.090
+# 10.5 %: peaks lie outside until 1 + 0.105 (0.7 - t) / 0.4 <= 1.1, t >= 0.3190 us, and
+# the next peak is at 0.3375 us: startup_us = 0.3275
+test measure_peak_band {
+    foreach {overshoot expected} {0.095 0.09 0.105 0.3275} {
+        set envelope "0.2 * (1 + $overshoot * min(1, max(0, (700e-9 - time) / 400e-9)))"
+        measure_startup measure_peak_band_$overshoot $envelope $::measure_wt $expected
+    }
+}
+
+# periods of (1 + p) 50 ns up to 0.5 us, then of 50 ns, with a continuous phase
+# 0.95 %: every period lies in the band, so start-up ends at the second rising crossing,
+# 2 x 50.475 ns: startup_us = 0.1010 - 0.010 = 0.0910
+# 1.05 %: rising crossings at k x 50.525 ns up to the ninth (454.7 ns), the tenth at
+# 0.5 us + (10 - 9.896) x 50 ns = 505.2 ns; that period, 50.47 ns, is 0.94 % long, so
+# startup_us = 0.5052 - 0.010 = 0.4952
+test measure_period_band {
+    set cycles [expr {0.5 / (0.05 * 1.0105)}]
+    foreach {long expected} [list 0.0095 [expr {2 * 0.05 * 1.0095 - 0.01}] \
+            0.0105 [expr {0.5 + (ceil($cycles) - $cycles) * 0.05 - 0.01}]] {
+        set phase "2 * 3.141592653589793 * 20e6 * (min(time, 500e-9) / (1 + $long) + max(0, time - 500e-9))"
+        measure_startup measure_period_band_$long 0.2 $phase $expected
+    }
+}
+
+# fourier numbers its vectors by the calls of the whole session
+test measure_two_calls {
+    lassign [measure_deck measure_twice measure_two_calls] output
+    measure_clean measure_two_calls $output
+    foreach {name expected tolerance} {thd_i_pct {2 4} 0.1 quad_error_deg {3 10} 0.05} {
+        set values [figure_values $output $name]
+        check {[llength $values] == 2} "$name printed [llength $values] times, not once for each run"
+        foreach value $values want $expected run {first second} {
+            check {[near $value $want $tolerance]} "$run run: $name = $value, expected $want"
+        }
+    }
+}
+
+# 1.2 V across 12 kohm
+test measure_supply_current {
+    lassign [measure_deck measure_supply measure_supply_current] output
+    measure_clean measure_supply_current $output
+    set values [figure_values $output active_ua]
+    check {[llength $values] == 1} "active_ua printed [llength $values] times, expected once, with meas_supply"
+    check {[near_pct [lindex $values 0] 100 0.1]} "active_ua = [lindex $values 0], expected 100"
+    set values [figure_values $output frequency_mhz]
+    check {[llength $values] == 2} "frequency_mhz printed [llength $values] times, expected with and without meas_supply"
+}
+
+test measure_refuses_bad_input {
+    set q "Bq out_q 0 V = 0.6 - 0.2 * cos($::measure_wt)"
+    foreach {case source control message} [list \
+        missing_q "" "" {no v\(out_q\) in the current plot} \
+        short_run $q "tran 1n 5n 0 1n\nlinearize\nset meas_start = 1n" {the run has 6 points, fewer than 10} \
+        no_time $q op {no time vector in the current plot} \
+        start_unset $q "unset meas_start" {meas_start is not set} \
+        start_outside $q "set meas_start = 5u" {meas_start \S+ s is not inside the run} \
+        supply_missing $q "set meas_supply = vnone" {no current i\(vnone\) in the current plot} \
+    ] {
+        set name measure_refuses_$case
+        lassign [measure_deck measure_errors $name [list @Q_SOURCE@ $source @CASE@ $control]] output found
+        check {[regexp -line "^error: measure.inc: $message\$" $output]} "$case: no line 'error: measure.inc: $message'"
+        measure_silent $name $found
+        check {[string first "meas_ok is 0" $output] >= 0} "$case: meas_ok is not 0"
+        if {$case ne "missing_q"} {
+            check {[string first "first call meas_ok is 1" $output] >= 0} "$case: the call before the failing one did not measure"
+        }
+        check {[string first "stale frequency" $output] < 0} "$case: the failed call kept the last call's frequency"
+    }
+}
+
+# 3 us of 20 MHz at 0.075 ns, with and without the measurement
+test measure_speed {
+    set values {@OFFSET_I@ 0.6 @OFFSET_Q@ 0.6 @H3@ 0 @LAG@ 87}
+    set start [clock milliseconds]
+    lassign [measure_deck measure_sine measure_speed_with $values] output found
+    set with [expr {[clock milliseconds] - $start}]
+    figure $found frequency_mhz speed_with
+    check {[regexp {No. of Data Rows : (\d+)} $output -> rows] && $rows >= 40000} "the run is not of 40000 points"
+    set start [clock milliseconds]
+    lassign [measure_deck measure_sine measure_speed_without \
+        [concat $values [list {source $ROOT/bench/qosc/measure.inc} {echo "not measured"}]]] output found
+    set without [expr {[clock milliseconds] - $start}]
+    check {![dict exists $found frequency_mhz]} "the run without measure.inc printed a frequency"
+    check {$with - $without < 2500} "measure.inc took [expr {$with - $without}] ms on $rows points"
+}
+
+# the oscillator's sizing and benches on stand-ins
+
+# C = 2 fF/um2 x (W + 0.15)^2: 900 fF is a side of sqrt(450) - 0.15 = 21.06 um and
+# 400 fF one of sqrt(200) - 0.15 = 13.99 um
+test sizing_loop_capacitors_known_answer {
+    set out [file join $::work params_nodecap.tcl]
+    lassign [run tclsh sizing/size.tcl sizing/devices.tbl $out nodecap=tests/cases/nodecap_known.tbl] status output
+    check {$status == 0} "size.tcl failed: $output"
+    set params [sizing_params $out qosc]
+    foreach {name expected} {c1_cap_w 21.06 c1_cap_l 21.06 c2_cap_w 13.99 c2_cap_l 13.99} {
+        check {[dict exists $params $name]} "$out has no qosc $name"
+        check {[near [dict get $params $name] $expected 0.011]} "$name = [dict get $params $name], expected $expected"
+    }
+    set out [file join $::work params_nodecap_large.tcl]
+    sizing_refused nodecap_too_large [list sizing/devices.tbl $out nodecap=tests/cases/nodecap_too_large.tbl] \
+        $out {the I node's parasitic capacitance of 995.0 fF leaves 5.0 fF for its MiM capacitor}
+    set out [file join $::work params_nodecap_missing.tcl]
+    sizing_refused nodecap_missing [list sizing/devices.tbl $out nodecap=tests/cases/no_such_nodecap.tbl] \
+        $out {no node capacitance table}
+}
+
+# second method for the MiM formula of sizing/loop.tcl: the kit's model at tt in an
+# ac run, 21.06 um square, against 900 fF by hand
+test loop_capacitor_against_the_model {
+    lassign [bench_case tests/cases/mim_ac.sp mim_ac {} {}] status output
+    check {$status == 0} "mim_ac.sp failed: [lindex [split $output \n] end]"
+    set value [figure [figures $output] mim_ff mim_ac]
+    check {[near_pct $value 900 1]} "the model gives $value fF, the formula 900 fF"
+}
+
+# the stand-in puts 350 fF (300 fF and the bench's 50 fF load) on out_i and 130 fF
+# on out_q beside its MiM capacitors, at every ibias
+test nodecap_bench_known_answer {
+    set cell [cell_file nodecap_known nodecap_ideal {@CI@ 300f @CQ@ 80f}]
+    lassign [bench_case bench/qosc/nodecap.sp nodecap_known {} [list $cell]] status output
+    check {$status == 0} "nodecap.sp failed: [lindex [split $output \n] end]"
+    set rows [lsearch -all -inline -regexp [split $output \n] {^row }]
+    check {[llength $rows] == 3} "nodecap.sp printed [llength $rows] rows, not three"
+    foreach row $rows {
+        lassign $row - ibias c_i c_q
+        check {[near_pct $c_i 350 1] && [near_pct $c_q 130 1]} "'$row': expected 350 and 130 fF"
+    }
+}
+
+proc run20_case {name values} {
+    set cell [cell_file $name qosc_ideal $values]
+    lassign [bench_case bench/qosc/run20.sp $name {cload=50f} [list $cell]] status output
+    check {$status == 0} "$name: run20.sp failed: [lindex [split $output \n] end]"
+    return [list [figures $output] $output]
+}
+
+set run20_figures {frequency_mhz quad_error_deg thd_i_pct thd_q_pct startup_us active_ua amp_i_mvpp amp_q_mvpp trim_ibias_ua trim_steps}
+
+# the stand-in gives 20 MHz at 7 uA with 1 pF and goes as ibias^0.8; the bench's
+# 50 fF loads move 20 MHz to 7 x 1.05^(1 / 0.8) = 7.443 uA, reached from the params
+# file's ibias20_ua (21.9 MHz there); the supply is 100 uA + 1e-5 x 7.443 uA x
+# 10 kohm plus ibias itself, 108.19 uA, and the cubic term holds out_i at 0.2 V of peak
+test run20_trim_known_answer {
+    lassign [run20_case run20_known {@FMHZ@ 20 @IBIAS20@ 7e-6 @POWER@ 0.8 @DRIFT@ 1 @EPSILON@ 0.1}] found output
+    foreach name $::run20_figures {
+        figure $found $name run20_known
+    }
+    set steps [dict get $found trim_steps]
+    check {$steps >= 2 && $steps <= 4} "trim_steps = $steps: the search started at [sweep_param ibias20_ua] uA, 21.9 MHz"
+    foreach {name expected percent} {frequency_mhz 20 1 trim_ibias_ua 7.443 1.3 active_ua 108.19 1 amp_i_mvpp 400 5} {
+        set value [dict get $found $name]
+        check {[near_pct $value $expected $percent]} "$name = $value, expected $expected within $percent %"
+    }
+    check {[dict get $found quad_error_deg] < 0.3} "quad_error_deg = [dict get $found quad_error_deg] for an ideal loop"
+}
+
+proc run20_prints_nothing {name values reason} {
+    lassign [run20_case $name $values] found output
+    foreach name $::run20_figures {
+        check {![dict exists $found $name]} "$name: [printed $found $name] although $reason"
+    }
+    return $output
+}
+
+test run20_without_a_trim_prints_nothing {
+    set output [run20_prints_nothing run20_stuck {@FMHZ@ 22 @IBIAS20@ 7e-6 @POWER@ 0 @DRIFT@ 1 @EPSILON@ 0.1} \
+        "ibias does not move the frequency"]
+    check {[string match "*did not move*" $output]} "no word on the frozen frequency"
+    run20_prints_nothing run20_decaying {@FMHZ@ 20 @IBIAS20@ 7e-6 @POWER@ 0.8 @DRIFT@ 1 @EPSILON@ -0.05} \
+        "the loop decays"
+    run20_prints_nothing run20_drifting {@FMHZ@ 20 @IBIAS20@ 7e-6 @POWER@ 0.8 @DRIFT@ 1.03 @EPSILON@ 0.1} \
+        "the measured run ends 3 % above 20 MHz"
+}
+
+# second method for excess.sp's net excess: the growth rate sigma of a small start
+# at the tt 20 MHz bias gives epsilon = 2 sigma / omega, with omega from the same
+# bench; both must agree within 15 %, which a factor of 2 or a sign does not
+test loop_excess_against_a_small_start {
+    set cells [lmap cell {qosc ota ota_unit bias vcm limiter} {file join build netlist $cell.spice}]
+    lassign [bench_case bench/qosc/excess.sp loop_excess {cload=50f} $cells] status output
+    check {$status == 0} "excess.sp failed: [lindex [split $output \n] end]"
+    set epsilons [figure_values $output loop_epsilon]
+    set frequencies [figure_values $output loop_mhz]
+    check {[llength $epsilons] == 3 && [llength $frequencies] == 3} "excess.sp printed [llength $epsilons] values, not three"
+    lassign [bench_case tests/cases/growth.sp loop_growth {} $cells] status output
+    check {$status == 0} "growth.sp failed: [lindex [split $output \n] end]"
+    set found [figures $output]
+    set sigma [figure $found growth_sigma loop_growth]
+    check {[figure $found late_mvpp loop_growth] < 60} "the small start reached [dict get $found late_mvpp] mVpp, into the limiter"
+    set epsilon [expr {2 * $sigma / (2 * 3.141592653589793 * [lindex $frequencies 1] * 1e6)}]
+    check {[near_pct $epsilon [lindex $epsilons 1] 15]} \
+        "small start gives epsilon $epsilon, the admittance bench [lindex $epsilons 1]"
 }
 
 # run

@@ -1,0 +1,297 @@
+Oscillator loop
+===============
+
+The oscillator (``qosc``) is the two-integrator loop of Fig. 2(b) of the
+reference paper, "Very High Frequency CMOS OTA-C Quadrature Oscillators"
+(section II). gm1 integrates the I node onto C1 to give Q, gm2 integrates Q
+onto C2 with inverted sign to give I, and gm3 and gm4 set the net excess at
+the I node, where the limiter holds the amplitude. The bias block, the VCM
+reference and the limiter are those of ``doc/blocks.rst``, and gm1 and gm2
+are the transconductor of ``doc/ota.rst``. The schematic is
+``design/qosc.sch``, typed out by ``design/qosc_sch.tcl``. It is built at
+schematic level only.
+
+.. list-table:: ``qosc``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V
+   * - en
+     - input
+     - high runs the oscillator, low puts it to sleep
+   * - ibias
+     - input
+     - tuning current sunk from the host; the host turns it off with ``en``
+   * - out_i
+     - output
+     - I node (C2, limiter, gm2, gm3, gm4, input of gm1)
+   * - out_q
+     - output
+     - Q node (C1, gm1, input of gm2)
+
+Loop
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Inputs (inp, inn)
+     - Output
+   * - XGM1
+     - ``ota``
+     - out_i, vcm
+     - out_q
+   * - XGM2
+     - ``ota``
+     - vcm, out_q
+     - out_i
+   * - XGM3_1 to XGM3_3
+     - ``ota_unit``
+     - out_i, vcm
+     - out_i
+   * - XGM4_1, XGM4_2
+     - ``ota_unit``
+     - vcm, out_i
+     - out_i
+   * - C1, C2
+     - cap_mim_m3_1
+     -
+     - out_q, out_i
+   * - HI, HQ
+     - pfet_01v8_lvt 1/0.5, gate on ``en``
+     -
+     - out_i, out_q held at vdd in sleep
+
+gm3 and gm4 are built from one unit, ``ota_unit``: the transconductor with
+every device scaled by the ratio ``unit`` of ``sizing/params.tcl``, in as
+many fingers as the scaled count rounds to. A device that would be narrower
+than 0.42 um is drawn at 0.42 um (the unit's mirror pair and pmos cascodes),
+so the unit's mirror runs at a lower current density than gm1's. gm4 has
+the fewest units that reach 0.1 of gm1 and gm3 one unit more, so their
+difference is exactly one unit at every corner and bias. With the present
+sizing the unit is 0.0673 of the transconductor, gm3 three units and gm4 two.
+
+Sizing
+------
+
+``sizing/size.tcl`` sets the unit from eq. (8) of the reference paper
+(section IV) with the limiter's rest conductance (``doc/blocks.rst``), but
+counts the output conductance G0 of the transconductors once for gm1, once
+for gm2 and once per unit for gm3 and gm4, that is (2 + 5 u) G0, in place of
+the 4 G0 of four equal transconductors. The unit and its count depend on
+each other, and a few passes settle them. The excess target at the tt
+20 MHz point is 0.10, and the least entry of the table
+(``doc/excess_table.rst``) is 0.068 at ss_hot, bottom of the sweep.
+
+C1 and C2 make each node 1.0 pF in all at the tt 20 MHz bias. The parasitic
+capacitance of each node, the 50 fF load included, comes from
+``bench/qosc/nodecap.sp``: both nodes are held at VCM by sources, a 1 V ac on
+one node gives its admittance, and the imaginary part over omega, less that
+of a lone MiM capacitor of the same size, is the parasitic part.
+``sizing/char.tcl`` writes it for every corner and three biases into
+``sizing/nodecap.tbl``, and ``sizing/loop.tcl`` sizes each capacitor as a
+square from the kit's area capacitance, 2 fF/um2 on (W + 0.15 um)(L + 0.15
+um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Parasitic at tt, 8.31 uA
+     - MiM
+     - Side
+   * - Q (C1)
+     - 90.8 fF
+     - 909 fF
+     - 21.17 um
+   * - I (C2)
+     - 644.6 fF
+     - 355 fF
+     - 13.18 um
+
+Most of the I node's parasitic capacitance is the limiter's pair of
+240/0.5 um diodes, and it rises with the voltage on ``out_i``. The table is
+taken at rest, so the running loop sits a few percent lower in frequency
+than the sizing assumes, and the trim takes it up (``ibias`` 9.09 uA at tt
+against 8.31 uA).
+
+Benches
+-------
+
+``bench/qosc/run20.sp`` starts the oscillator from sleep (``en`` and
+``ibias`` rise at 10 ns) and trims ``ibias`` to 20 MHz. The first step runs
+at the tt 20 MHz bias of the bias search, the second scales it by the tt
+characterisation's slope, ``ibias`` proportional to f to the power
+``tune_exponent`` (1.258), and later steps are secant steps. Each step runs
+1.5 us from sleep with a time step of 0.2 ns (T/250), at most four steps,
+with ``alterparam`` and ``reset`` in one ngspice run. Once a step lands
+within 1 % of 20 MHz, a 3 us run from sleep at that bias is measured, and
+its figures are printed only if its own frequency is also within 1 %. A step
+without a sustained oscillation, a frequency that does not move, or four
+steps outside 1 % print no figure, so the rows fail.
+
+``bench/qosc/measure.inc`` is the measurement script that the benches run
+after each transient (``source``, as an ngspice command script).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - frequency_mhz
+     - ten over the time of the last ten periods of ``out_i``, between
+       rising crossings of the level halfway between its extremes over the
+       last third of the run
+   * - (sustained)
+     - the mean amplitude of the last five periods lies within 2 % of the
+       five before, and there are ten whole periods; otherwise no figure is
+       printed
+   * - quad_error_deg
+     - the phases of the fundamentals of ``out_i`` and ``out_q`` from one
+       ngspice ``fourier`` at the measured frequency over the last period,
+       phase(I) - phase(Q) - 90 wrapped into (-180, 180], taken positive; Q
+       leading I by 90 degrees gives 180
+   * - thd_i_pct, thd_q_pct
+     - THD of the same ``fourier`` (harmonics 2 to 9, grid of 2048 points)
+   * - startup_us
+     - from the ``en`` edge to the later of two instants: the first
+       half-cycle peak of ``out_i`` from which on every peak lies within 10 %
+       of the final amplitude of its own extreme, and the end of the first
+       period from which on every period lies within 1 % of the final period
+   * - active_ua
+     - mean supply current over the last ten periods
+   * - amp_i_mvpp, amp_q_mvpp
+     - peak-to-peak over the last ten periods
+   * - trim_ibias_ua, trim_steps
+     - the trimmed bias and the number of trim steps
+
+``bench/qosc/excess.sp`` measures the loop's own net excess without a
+transient. With both nodes held at VCM, two ac runs give the 2 x 2 admittance
+matrix of the nodes. Each diagonal is taken as G + sC and the off-diagonal
+product is held at its value at the frequency of the pass before, and the
+root of the determinant gives the loop's pole. It runs three passes from
+20 MHz and prints epsilon = 2 Re(s)/Im(s) (``loop_epsilon``) and the
+small-signal frequency (``loop_mhz``) at the bottom, the tt 20 MHz bias and
+the top of the sweep. A small start at the tt 20 MHz bias (2 fC on
+``out_i``, growth over 150 ns before the limiter conducts) gave 0.117
+against the bench's 0.126, and the tests hold the two within 15 %.
+
+Figures
+-------
+
+The figures of ``signoff run signoff/qosc.toml`` on the schematic are in
+``doc/qosc_figures.rst`` (``make tables``). The run of the committed design
+gave these worst cases over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - quadrature
+     - 3 deg
+     - 4.23 deg (missed)
+     - ff_hot; ff_cold 2.93 deg
+   * - thd_i
+     - 3 %
+     - 6.79 % (missed)
+     - ff_hot; ff_cold 4.17 %
+   * - thd_q
+     - 3 %
+     - 6.46 % (missed)
+     - ff_hot; ff_cold 3.30 %
+   * - startup
+     - 1 us
+     - 0.32 us
+     - ss_cold
+   * - active_current
+     - 300 uA
+     - 267 uA
+     - ss_hot
+   * - thd_i_mc
+     - 3 %
+     - 4.84 % (missed, 15 of 30 samples over)
+     - tt, sample 12
+   * - quadrature_mc, thd_q_mc
+     - 3 deg, 3 %
+     - 2.94 deg, 2.30 %
+     - tt, sample 25
+   * - loop_excess
+     - 0.065 or more
+     - 0.068
+     - ss_cold, bottom of the sweep
+
+The trim took two steps at tt and ss_cold and three at ss_hot, ff_cold and
+ff_hot. The trimmed biases are 9.09 uA (tt), 10.70 uA (ss_cold), 11.41 uA
+(ss_hot), 7.53 uA (ff_cold) and 9.48 uA (ff_hot). The run20 bench takes
+about 30 to 45 s per corner or sample on one core.
+
+Attempts on THD
+---------------
+
+THD of I is about 0.27 of the loop's net excess at tt, and the excess of the
+real loop spreads much more over the corners than the sizing's table says.
+``bench/qosc/excess.sp`` gives 0.068 to 0.090 at ss_cold and 0.14 to 0.22
+at ff_hot over the sweep, where the table gives 0.068 to 0.134. Most of the
+spread is the phase lag of gm1 and gm2 in the loop, 2.6 degrees for the two
+together at ss_cold and 8.7 degrees at ff_hot. At ff_hot the systematic
+offset of gm1 also puts the mean of ``out_i`` off the centre of the knees,
+and at the ff corners the amplitude of 400 to 470 mVpp drives gm1 and gm2
+beyond their linear range, so Q is as distorted as I.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - THD of I (tt, ss_cold, ss_hot, ff_cold, ff_hot)
+   * - 0
+     - first loop: unit 0.106 (gm3 two units, gm4 one), 0.4 pF on VCM
+     - 4.7, 3.4, 4.4, 5.7, 14.4 % at the tt 20 MHz bias, not trimmed
+   * - 1
+     - the output conductance of the actual loads in the sizing: unit
+       0.078, three and two units
+     - 4.0, 2.5, 3.7, 5.1, 13.6 %, not trimmed
+   * - 2
+     - 2 pF on VCM, which carried about 16 mVpp of the loop signal through
+       the inputs of the transconductors and added about 0.035 to the excess
+     - 3.5, 2.2, 3.1, 4.7, 11.9 %, not trimmed
+   * - 3
+     - excess target 0.095 (from 0.11)
+     - 3.03, 2.05, 2.40, 4.48, 10.0 %, trimmed; quadrature 4.55 deg at
+       ff_hot
+   * - 4
+     - the transconductor's mirror at 3 uA/um (from 1 uA/um): at ff_hot
+       its low Vsg left the pmos cascode of the diode side in triode and gave
+       -35 mV of input offset, now -16.5 mV; excess target 0.10
+     - 2.93, 2.02, 2.44, 4.17, 6.79 %, trimmed (the committed design)
+
+The untrimmed figures of attempts 0 to 2 were taken at 8.24 uA with a
+Python Fourier transform of the last ten periods of a 3 us run, the others by
+``bench/qosc/run20.sp``. A fifth attempt was not made. The fourth design
+review (``doc/design_review.rst``, E1 to E4) finds that the target cannot
+trade the two ends against each other, because it shifts every corner
+alike, and that THD of 3 % or less at every corner and sample needs the
+phase lag spread cut by about half (omega_z of gm1 and gm2 at ff_hot from
+about 260 to 460 MHz or more), the knees centred on the mean of ``out_i``
+rather than on VCM, or the amplitude loop planned for the next release.
+
+Known weaknesses
+----------------
+
+- thd_i, thd_q and quadrature miss at the ff corners, and thd_i_mc misses in
+  15 of 30 samples (listed in ``signoff/pending``).
+- The amplitude exceeds the 400 mVpp stretch limit at ff_hot and ff_cold.
+- The unit's clamped devices make gm3 and gm4 carry a little more gm per
+  unit than the ratio says (0.121 of gm1 for a 0.106 unit in attempt 0).
+- C2 is sized from the I node's capacitance at rest.
+- The tune and sleep benches of the oscillator are not built, so the tuning
+  range and the sleep current of the whole block are not yet measured.
