@@ -67,7 +67,10 @@ supply sets the ratio: the taps are 0.535, 0.417 and 0.315 V at 1.14 V, and
 scale with vdd. The middle tap drives a unity-gain follower, a pfet pair on
 ``vbp`` at 0.5 ``ibias`` over an nmos mirror, both split 1:4, whose output
 is ``vcm``. The middle tap sits 8 mV under 0.425 V to cancel the follower's
-offset at ss_cold. A MiM capacitor of about 0.4 pF decouples ``vcm``. While
+offset at ss_cold. A MiM capacitor of about 2 pF decouples ``vcm``; the
+first 0.4 pF let the inputs of the transconductors carry about 16 mVpp of the
+running loop onto ``vcm``, which added about 0.035 to the loop's excess
+(``doc/qosc.rst``). While
 ``vcm`` is above an inverter's threshold at wake, a pfet pulls it down, so
 that the follower does not have to slew the four transconductor inputs alone.
 
@@ -155,13 +158,12 @@ Currents
    * - limiter with both references, from vdd
      - about 3.2 ``ibias``
 
-At the 20 MHz point the limiter and its references draw 26.4 uA at tt
-(``ibias`` 8.24 uA), 29.0 uA at ss_hot and 31.3 uA at ff_hot, and 44 to
-85 uA at the top of the sweep. The VCM reference draws 7.6 uA at tt and
-9.80 uA at ff_hot. Both are from ``signoff run signoff/qosc.toml`` on commit
-13acb38. With two transconductors at 8 ``ibias`` each, gm3 and gm4 at 0.31 of
-one, and the bias block at about 3 ``ibias``, the oscillator would draw about
-240 uA at the ss_hot 20 MHz point, which is an estimate, not a run.
+At the 20 MHz point the limiter and its references draw 26.6 uA at tt
+(``ibias`` 8.31 uA), 29.2 uA at ss_hot and 32.7 uA at ff_hot, and 44 to
+87 uA at the top of the sweep. The VCM reference draws 9.79 uA at ff_hot.
+Both are from ``signoff run signoff/qosc.toml`` on commit 2479d49. The whole
+oscillator, trimmed to 20 MHz, draws 214 uA at tt and 267 uA at ss_hot
+(``bench/qosc/run20.sp``, ``doc/qosc.rst``).
 
 Sleep and wake
 --------------
@@ -221,9 +223,11 @@ Sizing
 ------
 
 ``sizing/size.tcl`` takes the net excess of eq. (8) of the reference paper
-(section IV) with the limiter's rest conductance G_L0:
+(section IV) with the limiter's rest conductance G_L0, and with the output
+conductance G0 of the transconductors counted as the loads on the nodes
+(gm1, gm2 and the units of gm3 and gm4, ``doc/qosc.rst``):
 
-    epsilon = (r3 - r4) + 2 Omega/omega_z - 4/A0 - G_L0/gm
+    epsilon = (r3 - r4) + 2 Omega/omega_z - (2 + (n3 + n4) u) G0/gm - G_L0/gm
 
 r3 - r4 is set at the tt 20 MHz point. The terms are read from
 ``sizing/ota_char.tbl`` and from ``sizing/limiter.tbl``, which
@@ -234,14 +238,13 @@ greatest that gives 40 MHz, rounded to 2.2 and 26.0 uA. The script prints the
 excess at every corner at the bottom, the 20 MHz point and the top of the
 sweep, and stops, writing nothing, when the least entry is under 0.065.
 
-Over the corners and the sweep the terms spread by about 0.08, so the excess
+Over the corners and the sweep the terms spread by about 0.07, so the excess
 cannot be 0.08 at 20 MHz and 0.065 or more everywhere, as the architecture
-asks. The excess at the tt 20 MHz point is set to 0.11 instead, which brings
-the least entry to 0.0715 (ss_hot, top). The full table is
+asks. The excess at the tt 20 MHz point is set to 0.10 instead, which brings
+the least entry to 0.068 (ss_hot, bottom). The full table is
 ``doc/excess_table.rst``, written by ``checks/excess_table.tcl`` (``make
-tables``). At 20 MHz the excess runs from 0.096 (ss_cold) to 0.126 (ff_hot),
-which the third review expects to give about 3 % of THD on the I node at
-the top of that range (``doc/design_review.rst``, D1).
+tables``). The loop's own excess, measured by ``bench/qosc/excess.sp``,
+spreads much further, from 0.068 to 0.22 (``doc/qosc.rst``).
 
 VCM window
 ----------
@@ -287,8 +290,8 @@ edge is the common mode at which a transconductor on the bias block loses
 The edges and the VCM levels are from runs of ``bench/qosc/limiter.sp``,
 ``bench/qosc/window.sp`` and ``bench/qosc/vcm.sp`` at each corner with
 ``tclsh bench/run.tcl`` on the schematic netlists of commit 8f999c0. VCM on
-commit 13acb38, with the divider at four times the current, is 0.444, 0.427,
-0.423, 0.466 and 0.460 V at the five corners, inside every window. The rows ``vcm_window_CORNER`` of ``signoff/qosc.toml`` hold VCM to
+commit 2479d49 is 0.444, 0.427, 0.423, 0.465 and 0.460 V at the five corners,
+inside every window. The rows ``vcm_window_CORNER`` of ``signoff/qosc.toml`` hold VCM to
 them. At ss_cold the lower edge is the limiter's: VREF_L kept 11 mV of
 margin at the top of the sweep, with its amplifier's offset in it (see the
 weaknesses below).
@@ -339,7 +342,7 @@ Benches and figures
      - ``bench/qosc/sleep_blocks.sp``
      - supply current in sleep of each cell alone and of the three together
 
-The figures of ``signoff run signoff/qosc.toml`` on commit 13acb38 are in
+The figures of ``signoff run signoff/qosc.toml`` on commit 2479d49 are in
 ``doc/qosc_figures.rst``, written by ``checks/spec_table.tcl`` (``make
 tables``), with the rows that have no limit (knees, G_L0, the loop's
 amplitude, the limiter's current and the sleep current of each cell). A
@@ -391,7 +394,8 @@ moves in each period is about epsilon x C x 2 pi x A / 4, about 26 fC at
 The VCM reference settles in 76 ns at ss_cold with its taps unloaded, but
 the limiter's amplifier inputs on the taps slow it. With the divider at its
 first current it took 307 ns, and at four times the current 231 ns (row
-vcm_settle, missed and listed): the taps then settle in about 30 ns, and the
+vcm_settle, missed and listed; 174 ns with 2 pF on VCM and the divider 6 %
+longer, commit 2479d49): the taps then settle in about 30 ns, and the
 rest is the references' own wake, which disturbs the taps by 6 to 8 mV near
 200 ns.
 

@@ -115,8 +115,12 @@ sizes the doublet at 0.3 uA per um of pair width at tt. The tail follows from
 the doublet's efficiency, sech^2(ln 5 / 2) = 0.554 of a plain pair at the same
 current, and the pfet's gm/Id at that density. The tail halves are sized for
 0.35 uA per um at the top of the sweep (3.5 times the 20 MHz current), the
-sinks at 2 uA per um, the NMOS cascodes at 0.5 and the top mirror and PMOS
-cascodes at 1 uA per um. The script stops, and writes
+sinks at 2 uA per um, the NMOS cascodes at 0.5, the top mirror at 3 and the
+PMOS cascodes at 1 uA per um. The mirror ran at 1 uA per um until the
+oscillator loop was closed: its Vsg at ff_hot was then so low that the PMOS
+cascode on the diode side sat in triode, and the two mirror devices ran at
+Vsd of 0.17 and 0.28 V, which gave -35 mV of systematic input offset at the
+20 MHz bias. The script stops, and writes
 nothing, when the tail current exceeds what the 300 uA active-current limit
 leaves for one of gm1 and gm2 (36.8 uA: the limit at the ss_hot trim factor of
 1.32, less about 80 uA at tt for gm3, gm4, the bias block, the VCM reference
@@ -136,7 +140,7 @@ schematic netlists, at five corners and at the bias of a 10, 20 and 40 MHz
 loop. The full table is ``doc/ota_figures.rst``, written by
 ``checks/spec_table.tcl`` from that run's ``spec/values.csv`` (``make
 tables``). The extracted column stays empty until the layout is drawn. The
-worst figures of the run on commit 8f999c0 are below.
+worst figures of the run on commit 2479d49 are below.
 
 .. list-table::
    :header-rows: 1
@@ -151,19 +155,19 @@ worst figures of the run on commit 8f999c0 are below.
      - ss_cold, 40 MHz
    * - dc_gain (stretch)
      - at least 30 dB
-     - 31.5 dB
+     - 30.9 dB
      - ss_hot, 40 MHz
    * - phase_pole (stretch)
      - at least 500 MHz
-     - 173 MHz, missed
+     - 192 MHz, missed
      - ff_hot, 10 MHz
    * - output_swing (stretch)
      - at least 300 mV
-     - 245 mV, missed
+     - 235 mV, missed
      - ss_hot, 40 MHz
    * - offset_sigma (stretch)
      - none
-     - 10.6 mV
+     - 10.8 mV
      - tt, 20 MHz, 30 samples
 
 The phase pole is under 500 MHz at nine of the fifteen points, the lowest at
@@ -294,13 +298,14 @@ capacitance at that frequency. ``sizing/char.tcl`` writes it from
 Known weaknesses
 ----------------
 
-- The systematic input offset reaches -39.5 mV at ff_hot and 10 MHz
-  (-35.3 mV at 20 MHz), and -8 to -10 mV at tt (``bench/ota/gm.sp`` on
-  commit 8f999c0). The folded branch on the diode side of the top
-  mirror sits about 0.5 V higher than the output, so the NMOS cascodes and
-  the sinks of the two branches run at unequal drain voltages. In the
-  oscillator this offset shifts the DC levels of I and Q.
-- The mismatch sigma of the offset is 10.6 mV at tt (30 samples).
+- The systematic input offset reaches -21.6 mV at ff_hot and 10 MHz
+  (-16.5 mV at 20 MHz), and -4.8 mV at tt at 20 MHz (``bench/ota/gm.sp`` on
+  commit 2479d49). The diode side of the top mirror sits about 0.5 V higher
+  than the output, so the cascodes of the two branches run at unequal drain
+  voltages. An nmos level shift under the diode side was tried and took only
+  3 mV off at ff_hot. In the oscillator this offset puts the mean of out_i off
+  the centre of the limiter's knees.
+- The mismatch sigma of the offset is 10.8 mV at tt (30 samples).
 - The phase_pole and output_swing targets are missed at the points named
   above.
 - ``ota_bias`` is a per-transconductor bias cell without sleep switches. The

@@ -185,9 +185,10 @@ against the bench's 0.126, and the tests hold the two within 15 %.
 Figures
 -------
 
-The figures of ``signoff run signoff/qosc.toml`` on the schematic are in
-``doc/qosc_figures.rst`` (``make tables``). The run of the committed design
-gave these worst cases over the five corners.
+The figures of ``signoff run signoff/qosc.toml`` on the schematic, run by
+``.ci/run`` on a clean clone of commit 2479d49, are in
+``doc/qosc_figures.rst`` (``make tables``). The worst cases over the five
+corners and the 30 samples are below.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +229,10 @@ gave these worst cases over the five corners.
      - 0.065 or more
      - 0.068
      - ss_cold, bottom of the sweep
+   * - loop_excess_mc
+     - 0.065 or more
+     - 0.012 (missed, 4 of 90 points under)
+     - tt, sample 18, bottom of the sweep
 
 The trim took two steps at tt and ss_cold and three at ss_hot, ff_cold and
 ff_hot. The trimmed biases are 9.09 uA (tt), 10.70 uA (ss_cold), 11.41 uA
@@ -240,9 +245,10 @@ Attempts on THD
 THD of I is about 0.27 of the loop's net excess at tt, and the excess of the
 real loop spreads much more over the corners than the sizing's table says.
 ``bench/qosc/excess.sp`` gives 0.068 to 0.090 at ss_cold and 0.14 to 0.22
-at ff_hot over the sweep, where the table gives 0.068 to 0.134. Most of the
-spread is the phase lag of gm1 and gm2 in the loop, 2.6 degrees for the two
-together at ss_cold and 8.7 degrees at ff_hot. At ff_hot the systematic
+at ff_hot over the sweep, where the table gives 0.068 to 0.134 (commit
+2479d49). Most of the spread is the phase lag of gm1 and gm2 in the loop,
+2.8 degrees for the two together at ss_cold and 9.2 degrees at ff_hot at the
+tt 20 MHz bias (row loop_phase_lag). At ff_hot the systematic
 offset of gm1 also puts the mean of ``out_i`` off the centre of the knees,
 and at the ff corners the amplitude of 400 to 470 mVpp drives gm1 and gm2
 beyond their linear range, so Q is as distorted as I.
@@ -289,6 +295,10 @@ Known weaknesses
 
 - thd_i, thd_q and quadrature miss at the ff corners, and thd_i_mc misses in
   15 of 30 samples (listed in ``signoff/pending``).
+- With mismatch the loop's excess at the bottom of the sweep falls to 0.012
+  in one sample of 30 and under 0.065 in three, so tuning_low_mc is at risk
+  once the tune bench is built. The excess bench holds both nodes at VCM,
+  while the running I node sits at VCM plus gm1's offset.
 - The amplitude exceeds the 400 mVpp stretch limit at ff_hot and ff_cold.
 - The unit's clamped devices make gm3 and gm4 carry a little more gm per
   unit than the ratio says (0.121 of gm1 for a 0.106 unit in attempt 0).
