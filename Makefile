@@ -55,7 +55,7 @@ build/sizing/limiter.tbl: bench/qosc/limiter_char.sp bench/qosc/held.inc bench/r
 	tclsh sizing/char.tcl $@ bench/qosc/limiter_char.sp $(LIMITER_CELLS:%=build/netlist/%.spice)
 
 NODECAP_CELLS := qosc ota ota_unit bias vcm limiter
-build/sizing/nodecap.tbl: bench/qosc/nodecap.sp bench/run.tcl sizing/char.tcl sizing/corners.tcl sizing/params.spice $(SCHEMATIC_NETLISTS)
+build/sizing/nodecap.tbl: bench/qosc/nodecap.sp bench/qosc/held_nodes.inc bench/qosc/admittance.inc bench/run.tcl sizing/char.tcl sizing/corners.tcl sizing/params.spice $(SCHEMATIC_NETLISTS)
 	@mkdir -p build/sizing
 	tclsh sizing/char.tcl $@ bench/qosc/nodecap.sp $(NODECAP_CELLS:%=build/netlist/%.spice)
 

@@ -172,8 +172,9 @@ after each transient (``source``, as an ngspice command script).
      - the trimmed bias and the number of trim steps
 
 ``bench/qosc/excess.sp`` measures the loop's own net excess without a
-transient. With both nodes held at VCM, two ac runs give the 2 x 2 admittance
-matrix of the nodes. Each diagonal is taken as G + sC and the off-diagonal
+transient. It shares with ``bench/qosc/nodecap.sp`` the oscillator with both
+nodes held at VCM (``bench/qosc/held_nodes.inc``) and the two ac runs that
+give the 2 x 2 admittance matrix of the nodes (``bench/qosc/admittance.inc``). Each diagonal is taken as G + sC and the off-diagonal
 product is held at its value at the frequency of the pass before, and the
 root of the determinant gives the loop's pole. It runs three passes from
 20 MHz and prints epsilon = 2 Re(s)/Im(s) (``loop_epsilon``) and the

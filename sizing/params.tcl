@@ -55,7 +55,6 @@ namespace eval ota {
     variable bcm_nf 1
 }
 namespace eval unit {
-    variable ratio 0.0673
     variable narrow_w 0.540
     variable narrow_l 0.350
     variable narrow_nf 1

@@ -1473,7 +1473,7 @@ test sizing_loop_capacitors_known_answer {
 }
 
 # second method for the MiM formula of sizing/loop.tcl: the kit's model at tt in an
-# ac run, 21.06 um square, against 900 fF by hand
+# ac run, 21.06 um square, against the 900 fF of the formula
 test loop_capacitor_against_the_model {
     lassign [bench_case tests/cases/mim_ac.sp mim_ac {} {}] status output
     check {$status == 0} "mim_ac.sp failed: [lindex [split $output \n] end]"

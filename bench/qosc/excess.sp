@@ -1,64 +1,18 @@
 * net excess of the loop from the admittances of its two nodes, at the bottom, the
 * 20 MHz point and the top of the sweep
 .include $ROOT/sizing/params.spice
-.param ibias = {ibias20_ua * 1u}
-
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Ibias vdd ib {ibias}
-Xdut vdd 0 en ib oi oq qosc
-Vi oi 0 dc 0.44 ac 0
-Vq oq 0 dc 0.44 ac 0
-Cli oi 0 {cload}
-Clq oq 0 {cload}
-Vlow low_node 0 {ibias_low_ua}
-Vmid mid_node 0 {ibias20_ua}
-Vhigh high_node 0 {ibias_high_ua}
+.include $ROOT/bench/qosc/held_nodes.inc
 
 .control
-set num_threads=1
-op
-let value = v(low_node) * 1e-6
-set low = $&value
-let value = v(mid_node) * 1e-6
-set mid = $&value
-let value = v(high_node) * 1e-6
-set high = $&value
-
 * each node held at VCM; 1 V ac on one node gives a column of the admittance
 * matrix, and the loop's poles are the roots of its determinant with each
 * diagonal taken as G + sC and the off-diagonal product held at its value at the
 * frequency of the pass before (20 MHz first); three passes settle the frequency
-foreach current $low $mid $high
+foreach current $sweep_low $sweep_mid $sweep_high
   alter ibias = $current
-  op
-  let vcm_here = v(xdut.vcm)
-  alter vi dc = $&vcm_here
-  alter vq dc = $&vcm_here
   set frequency = 20e6
   foreach pass 1 2 3
-    alter vi acmag = 1
-    alter vq acmag = 0
-    ac lin 1 $frequency $frequency
-    let value = real(-i(vi))
-    set gii = $&value
-    let value = imag(-i(vi))
-    set bii = $&value
-    let value = real(-i(vq))
-    set gqi = $&value
-    let value = imag(-i(vq))
-    set bqi = $&value
-    alter vi acmag = 0
-    alter vq acmag = 1
-    ac lin 1 $frequency $frequency
-    let value = real(-i(vi))
-    set giq = $&value
-    let value = imag(-i(vi))
-    set biq = $&value
-    let value = real(-i(vq))
-    set gqq = $&value
-    let value = imag(-i(vq))
-    set bqq = $&value
+    source $ROOT/bench/qosc/admittance.inc
 
     let omega = 2 * pi * $frequency
     let ci = $bii / omega
