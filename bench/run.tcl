@@ -1,6 +1,7 @@
-# tclsh bench/run.tcl DECK CORNER [NAME=VALUE ...] [CELLS.spice ...]
-# runs a plain ngspice deck at a corner of signoff/corners.toml, with the sign-off
-# tool's model header, in build/bench/DECK/CORNER[_NAME_VALUE...] and prints what it printed
+# tclsh bench/run.tcl [--corners FILE] DECK CORNER [NAME=VALUE ...] [CELLS.spice ...]
+# runs a plain ngspice deck at a corner of signoff/corners.toml, or of FILE, with the
+# sign-off tool's model header, in build/bench/DECK/CORNER[_NAME_VALUE...] and prints
+# what it printed
 
 proc stop {message} {
     puts stderr $message
@@ -17,8 +18,15 @@ proc slurp {path} {
 set root [file normalize [file join [file dirname [info script]] ..]]
 set corners_path [file join $root signoff corners.toml]
 
+if {[lindex $argv 0] eq "--corners"} {
+    if {[llength $argv] < 2} {
+        stop "--corners needs a file"
+    }
+    set corners_path [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 2} {
-    stop "usage: tclsh bench/run.tcl DECK CORNER \[NAME=VALUE ...\] \[CELLS.spice ...\]"
+    stop "usage: tclsh bench/run.tcl \[--corners FILE\] DECK CORNER \[NAME=VALUE ...\] \[CELLS.spice ...\]"
 }
 lassign $argv deck corner
 set deck [file normalize $deck]

@@ -40,8 +40,13 @@ part.
        excess (0.003 to 0.024 of gm). ``bench/qosc/limiter.sp`` prints the
        knees and G_L0 at three sweep points (``signoff run
        signoff/qosc.toml``). The least excess is 0.0715 (ss_hot, top of the
-       sweep). The small-start transient and the start-up rows are open
-       (oscillator not built).
+       sweep). ``bench/qosc/run20.sp`` meets startup and startup_mc on the
+       schematic, ``bench/qosc/predict.sp`` holds the small-start growth
+       within 4.2 % of eq. (8) with G_L0 at five corners (R10), and
+       ``bench/qosc/tune.sp`` finds a sustained oscillation at the bottom of
+       the sweep at five corners and in all 30 samples, the lowest
+       amplitude 230 mVpp (``signoff sim signoff/qosc.toml tune predict
+       --schematic`` on this issue's work).
    * - R2
      - With L = 1 um the top mirror puts its pole at 130 to 280 MHz. The lag
        of gm1 at 20 MHz is then 5.9 to 7.5 deg across the corners, which
@@ -192,7 +197,15 @@ part.
      - A small-start run (.ic of 10 mV on out_i, no kick) measures the growth
        rate, which is compared with eq. (8) including G_L0/(2C).
      - predict bench, qosc row predicted_pole_shift
-     - open (oscillator benches not built)
+     - ``bench/qosc/predict.sp`` starts the loop from an ``.ic`` of its
+       free equilibrium with 10 mV added on ``out_i``, ``en`` high and no
+       kick, fits the half-cycle peaks under 40 mV, and compares the rate
+       with eq. (8) for two nodes, whose conductance on the I node holds
+       G_L0. ``signoff sim signoff/qosc.toml tune predict --schematic`` on
+       this issue's work gives 7.73 /us against 7.71 /us at tt and
+       shift_error_pct of 0.2 to 4.2 % at the five corners (4.2 % at
+       ff_hot) against 30 %; the hand check at tt is in ``doc/qosc.rst``,
+       "Compared rows".
    * - R11
      - The top of the sweep needs 3.5 times the tt 20 MHz current rather than
        2.5 times, and the ss hot trim needs 1.32 times the tt current rather

@@ -183,6 +183,62 @@ the top of the sweep. A small start at the tt 20 MHz bias (2 fC on
 ``out_i``, growth over 150 ns before the limiter conducts) gave 0.117
 against the bench's 0.126, and the tests hold the two within 15 %.
 
+``bench/qosc/tune.sp`` runs the two ends of the fixed ``ibias`` sweep,
+``ibias_low_ua`` = 2.2 uA and ``ibias_high_ua`` = 26.5 uA of
+``sizing/params.spice``, the same at every corner. Each end starts from sleep
+(``en`` and ``ibias`` rise at 10 ns, as in ``run20.sp``), the bottom for 6 us
+at a step of 0.5 ns and the top for 1.5 us at 0.06 ns, about T/300 at the
+highest frequency of either end. No run starts from an ``.ic``. After
+``measure.inc`` the bench counts the periods from the instant that the
+oscillation settled (the start-up instant of ``measure.inc``) to the end of
+the run, and prints ``f_low_mhz`` or ``f_high_mhz`` only for a sustained
+oscillation that has run 20 periods or more after it settled. It also prints
+the start-up, that count and the amplitude of ``out_i`` at each end
+(``low_startup_us``, ``low_periods``, ``low_amp_i_mvpp`` and the same with
+``high_``).
+
+``bench/qosc/sleep.sp`` is an operating point with ``en`` low and the
+``ibias`` source at 0 A, the outputs loaded by the bench's 50 fF and held by
+the cell alone; ``sleep_na`` is the current drawn from ``vdd``.
+
+``bench/qosc/predict.sp`` holds the two compared rows, both at the tt 20 MHz
+bias (``ibias20_ua``) at every corner. Each node reaches its source through a
+resistor ``rhold``: 1 mohm holds it, 1 Tohm leaves it free. The free loop's
+operating point gives the equilibrium of ``out_i`` and ``out_q``, and both
+nodes are then held there for ``bench/qosc/admittance.inc``. At 10 kHz the
+admittances give each node's conductance (G_I, G_Q) and the operating-point
+gm of gm1 and gm2 (the magnitudes of the two transadmittances). At the loop
+frequency they give each node's capacitance (C_I, C_Q, the imaginary part
+over omega) and the lag of gm1 and gm2 (phi_1, phi_2, the phase of each
+transadmittance against its 10 kHz value); three passes from 20 MHz settle
+that frequency. The predictions are
+
+    f_pred = Omega_o / 2 pi,   Omega_o^2 = gm1 gm2 / (C_I C_Q)
+
+    sigma_pred = [ Omega_o (tan phi_1 + tan phi_2) - G_I / C_I - G_Q / C_Q ] / 2
+
+The second is eq. (8) of the reference paper (section IV) for two nodes of
+their own capacitance and conductance: with C_I = C_Q = C and tan phi =
+Omega_o / omega_z it is half the bracket of eq. (8), and G_I holds gm4 less
+gm3, the output conductances on the I node and the limiter's rest
+conductance G_L0. The transient then starts from an ``.ic`` of the free
+equilibrium on both nodes with 10 mV added on ``out_i``, with ``en`` high
+and ``ibias`` on from the start, so there is no wake and no kick; it runs
+3 us at 0.15 ns. ``bench/qosc/growth.inc`` takes the half-cycle peaks of
+``out_i`` about its equilibrium, from the first whole half-cycle to the last
+one before a peak exceeds 40 mV, under half of the 72 to 144 mV from VCM to
+either knee (rows ``knee_high`` and ``knee_low``), and fits a
+least-squares line through their logarithms; it needs four peaks or more,
+and a swing of 1 mV or more. ``measure.inc`` takes the frequency of the
+oscillation that the start grows into. The bench prints
+``freq_error_pct`` = abs(f_pred / f_tran - 1) x 100 and ``shift_error_pct``
+= abs(sigma_pred / sigma_tran - 1) x 100, and beside them the terms of both
+predictions and the frequency of the growing start (``f_small_mhz``).
+
+``bench/qosc/crossings.tcl`` runs ``run20`` and ``tune`` once, outside CI, at
+the crossings of ``bench/qosc/crossings.toml`` (section "Crossings"), through
+``bench/run.tcl --corners``.
+
 Figures
 -------
 

@@ -1402,6 +1402,23 @@ test measure_two_calls {
     }
 }
 
+# a swing under 1 mV over the last third is no oscillation: 1.1 mVpp is measured,
+# 0.9 mVpp and a flat out_i are not, and none of the three makes an error
+test measure_swing_floor {
+    foreach {case amplitude sustained} {1p1 0.00055 1 0p9 0.00045 0 flat 0 0} {
+        set name measure_swing_$case
+        lassign [measure_envelope $name $amplitude $::measure_wt] output found
+        if {$sustained} {
+            set value [figure $found frequency_mhz $name]
+            check {[near $value 20 0.01]} "$name: frequency_mhz = $value, expected 20"
+        } else {
+            measure_silent $name $found
+            check {[regexp -line {^measure: not sustained, out_i swings \S+ V over the last third of the run, under 1 mV$} $output]} \
+                "$name: no word on the swing under 1 mV"
+        }
+    }
+}
+
 # 1.2 V across 12 kohm
 test measure_supply_current {
     lassign [measure_deck measure_supply measure_supply_current] output
@@ -1558,6 +1575,261 @@ test loop_excess_against_a_small_start {
     set epsilon [expr {2 * $sigma / (2 * 3.141592653589793 * [lindex $frequencies 1] * 1e6)}]
     check {[near_pct $epsilon [lindex $epsilons 1] 15]} \
         "small start gives epsilon $epsilon, the admittance bench [lindex $epsilons 1]"
+}
+
+# the growth rate of a small start, bench/qosc/growth.inc, on a growing sine
+
+# out_i = 0.5 + a0 exp(sigma t) sin(omega t + pi / 4), which starts off the level;
+# whole half-cycle k spans omega t + pi / 4 = (k + 1) pi to (k + 2) pi and peaks at
+# theta = pi / 2 + atan(sigma / omega) into it, at a0 exp(sigma t_k) / sqrt(1 + (sigma /
+# omega)^2); a0 puts peak k at the value given
+proc growth_a0 {sigma k peak} {
+    set omega [expr {2 * 3.141592653589793 * 20e6}]
+    set t [expr {(($k + 1) * 3.141592653589793 + 3.141592653589793 / 4 + atan($sigma / $omega)) / $omega}]
+    return [expr {$peak * sqrt(1 + pow($sigma / $omega, 2)) / exp($sigma * $t)}]
+}
+
+proc growth_deck {name a0 sigma {case {}} {source 1}} {
+    set line [expr {$source ? "Bi out_i 0 V = 0.5 + $a0 * exp($sigma * time) * sin(2 * 3.141592653589793 * 20e6 * time + 3.141592653589793 / 4)" : ""}]
+    return [measure_deck growth_sine $name [list @I_SOURCE@ $line @CASE@ $case @A0@ $a0 @SIGMA@ $sigma]]
+}
+
+# the ceiling is 40 mV: peak 3 at 39.8 mV leaves four peaks to fit, at 40.2 mV three,
+# fewer than the four that the script asks for
+test growth_ceiling_and_count {
+    foreach {peak used} {0.0398 4 0.0402 3} {
+        set name growth_peak_[expr {round($peak * 10000)}]
+        lassign [growth_deck $name [growth_a0 5e6 3 $peak] 5e6] output found
+        if {$used == 4} {
+            check {[string first "growth_ok is 1" $output] >= 0} "$name: no growth rate with peak 3 at $peak V"
+            check {[figure $found growth_peaks $name] == 4} "$name: growth_peaks = [dict get $found growth_peaks], expected 4"
+            set rate [figure $found growth_rate $name]
+            check {[near_pct $rate 5e6 0.2]} "$name: growth_rate = $rate, expected 5e6 /s"
+            set mhz [figure $found growth_mhz $name]
+            check {[near_pct $mhz 20 0.2]} "$name: growth_mhz = $mhz, expected 20"
+        } else {
+            check {[string first "growth_ok is 0" $output] >= 0} "$name: a growth rate from three peaks"
+            check {[regexp -line {^growth: 3 half-cycle peaks under the ceiling of 0.04 V, fewer than 4$} $output]} \
+                "$name: no word on the three peaks"
+            check {![dict exists $found growth_rate]} "$name: [printed $found growth_rate]"
+        }
+    }
+}
+
+# a decaying start keeps its sign; 30 mV lies under the ceiling throughout
+test growth_decaying_known_answer {
+    lassign [growth_deck growth_decaying 0.03 -3e6] output found
+    set rate [figure $found growth_rate growth_decaying]
+    check {[near_pct $rate -3e6 0.5]} "growth_rate = $rate, expected -3e6 /s"
+    check {[figure $found growth_peaks growth_decaying] >= 30} "only [dict get $found growth_peaks] peaks of a 1 us run fitted"
+}
+
+# a start within 1 mV of the level throughout is no start: 1.1 mV of constant
+# amplitude is fitted (a rate of zero), 0.9 mV is not
+test growth_swing_floor {
+    foreach {a0 fitted} {0.0011 1 0.0009 0} {
+        set name growth_swing_[expr {round($a0 * 1e4)}]
+        lassign [growth_deck $name $a0 0] output found
+        check {![regexp -nocase -line {^\s*error} $output]} "$name: an error line"
+        if {$fitted} {
+            set rate [figure $found growth_rate $name]
+            check {abs($rate) < 1e4} "$name: growth_rate = $rate, expected 0"
+        } else {
+            check {![dict exists $found growth_rate]} "$name: [printed $found growth_rate]"
+            check {[regexp -line {^growth: out_i keeps within 1 mV of growth_level throughout the run$} $output]} \
+                "$name: no word on the swing under 1 mV"
+        }
+    }
+}
+
+test growth_refuses_bad_input {
+    foreach {case deck_case source message} {
+        missing_i {} 0 {no v\(out_i\) in the current plot}
+        no_ceiling {unset growth_ceiling} 1 {growth_ceiling is not set}
+        no_level {unset growth_level} 1 {growth_level is not set}
+        no_run {op} 1 {no run of 10 points or more in the current plot}
+    } {
+        set name growth_refuses_$case
+        lassign [growth_deck $name 0.01 5e6 $deck_case $source] output found
+        check {[regexp -line "^error: growth.inc: $message\$" $output]} "$case: no line 'error: growth.inc: $message'"
+        check {[string first "growth_ok is 0" $output] >= 0} "$case: growth_ok is not 0"
+        check {![dict exists $found growth_rate]} "$case: [printed $found growth_rate]"
+    }
+}
+
+# the loop's tuning ends, its sleep current and the compared rows, on stand-ins
+
+proc tune_case {name values {deck_map {}}} {
+    set cell [cell_file $name qosc_ideal $values]
+    lassign [bench_case bench/qosc/tune.sp $name {cload=50f} [list $cell] $deck_map] status output
+    return [list $status [figures $output] $output]
+}
+
+# the stand-in gives 20 MHz x 1 pF / 1.05 pF at 7 uA and goes as ibias^0.8: at the
+# sweep's two ends 20 / 1.05 (ibias / 7 uA)^0.8
+test tune_known_answer {
+    lassign [tune_case tune_known {@FMHZ@ 20 @IBIAS20@ 7e-6 @POWER@ 0.8 @DRIFT@ 1 @EPSILON@ 0.1}] status found output
+    check {$status == 0} "tune.sp failed: [lindex [split $output \n] end]"
+    foreach end {low high} {
+        set current [sweep_param ibias_${end}_ua]
+        set expected [expr {20 / 1.05 * pow($current / 7.0, 0.8)}]
+        set value [figure $found f_${end}_mhz tune_known]
+        check {[near_pct $value $expected 1]} "f_${end}_mhz = $value at $current uA, expected $expected"
+        set periods [figure $found ${end}_periods tune_known]
+        set startup [figure $found ${end}_startup_us tune_known]
+        set length [expr {$end eq "low" ? 6.0 : 1.5}]
+        set counted [expr {($length - 0.01 - $startup) * $value}]
+        check {[near_pct $periods $counted 0.5]} "${end}_periods = $periods, expected $counted from the run's length, start-up and frequency"
+    }
+}
+
+# 20 periods after settling: at the bottom end the stand-in of 10.4 MHz at 7 uA runs
+# at 3.92 MHz, settles at about 0.74 us and runs about 20.6 periods; at 9.95 MHz it
+# runs at 3.75 MHz and about 19.6 periods; the first prints f_low_mhz, the second does not
+test tune_twenty_periods {
+    foreach {fmhz printed} {10.4 1 9.95 0} {
+        set name tune_periods_[string map {. p} $fmhz]
+        lassign [tune_case $name [list @FMHZ@ $fmhz @IBIAS20@ 7e-6 @POWER@ 0.8 @DRIFT@ 1 @EPSILON@ 0.1]] status found output
+        check {$status == 0} "$name: tune.sp failed: [lindex [split $output \n] end]"
+        set periods [figure $found low_periods $name]
+        if {$printed} {
+            check {$periods >= 20 && $periods < 21.5} "$name: low_periods = $periods, not just over 20"
+            figure $found f_low_mhz $name
+        } else {
+            check {$periods < 20 && $periods > 18.5} "$name: low_periods = $periods, not just under 20"
+            check {![dict exists $found f_low_mhz]} "$name: [printed $found f_low_mhz] after $periods periods"
+            check {[string match "*fewer than 20: no figure*" $output]} "$name: no word on the short run"
+        }
+        figure $found f_high_mhz $name
+    }
+}
+
+# the stand-in of the predict bench with a loss on out_i rests at its equilibrium
+test tune_prints_nothing_unsustained {
+    set cell [cell_file tune_decaying qosc_lag {@GM1@ 100u @GM2@ 150u @TAU1@ 0.5n @TAU2@ 0.3n @CI@ 1p @CQ@ 1.5p @GI@ 8u @GQ@ 1u}]
+    lassign [bench_case bench/qosc/tune.sp tune_decaying {cload=50f} [list $cell]] status output
+    set found [figures $output]
+    check {$status == 0} "tune.sp failed: [lindex [split $output \n] end]"
+    foreach name {f_low_mhz f_high_mhz} {
+        check {![dict exists $found $name]} "[printed $found $name] although the loop decays"
+    }
+    check {[regexp -all {gives no sustained oscillation: no figure} $output] == 2} "no word on the two decaying ends"
+}
+
+test tune_refuses_missing_sweep {
+    lassign [tune_case tune_no_top {@FMHZ@ 20 @IBIAS20@ 7e-6 @POWER@ 0.8 @DRIFT@ 1 @EPSILON@ 0.1} \
+        [list "{ibias_high_ua}" "{ibias_top_ua}"]] status found output
+    check {![dict exists $found f_high_mhz] && ![dict exists $found f_low_mhz]} \
+        "without the sweep's top the bench printed [printed $found f_low_mhz], [printed $found f_high_mhz]"
+    check {$status != 0 || [regexp -nocase {error} $output]} "no error without the sweep's top"
+}
+
+# 1.2 V across 6 and 8 Mohm, with the three 1 Gohm paths from vdd at 1.2 V or
+# near it
+test sleep_known_answer {
+    foreach {r expected} {6meg 200 8meg 150} {
+        set cell [cell_file sleep_$r qosc_leak [list @R@ $r]]
+        lassign [bench_case bench/qosc/sleep.sp sleep_$r {cload=50f} [list $cell]] status output
+        check {$status == 0} "sleep.sp failed: [lindex [split $output \n] end]"
+        set value [figure [figures $output] sleep_na sleep_$r]
+        check {[near_pct $value $expected 1]} "$r: sleep_na = $value, expected $expected"
+    }
+}
+
+proc predict_case {name values} {
+    set defaults {@GM1@ 100u @GM2@ 150u @TAU1@ 0.5n @TAU2@ 0.3n @CI@ 1p @CQ@ 1.5p @GI@ -8u @GQ@ 1u}
+    set cell [cell_file $name qosc_lag [dict merge $defaults $values]]
+    lassign [bench_case bench/qosc/predict.sp $name {cload=50f} [list $cell]] status output
+    check {$status == 0} "$name: predict.sp failed: [lindex [split $output \n] end]"
+    return [list [figures $output] $output]
+}
+
+# with the bench's 50 fF on each node: Omega^2 = 100 uS x 150 uS / (1.05 pF x 1.55 pF),
+# 15.279 MHz; the lags are atan(Omega tau); eq. (8) for the two nodes gives
+# (Omega^2 (0.5 + 0.3) ns + 8 uS / 1.05 pF - 1 uS / 1.55 pF) / 2 = 7.174 /us
+test predict_known_answer {
+    lassign [predict_case predict_known {}] found output
+    set omega [expr {sqrt(100e-6 * 150e-6 / (1.05e-12 * 1.55e-12))}]
+    set shift [expr {($omega * $omega * 0.8e-9 + 8e-6 / 1.05e-12 - 1e-6 / 1.55e-12) / 2 * 1e-6}]
+    foreach {name expected percent} [list \
+        predict_gm1_us 100 0.5 predict_gm2_us 150 0.5 predict_ci_ff 1050 0.5 predict_cq_ff 1550 0.5 \
+        predict_gi_us -8 0.5 predict_gq_us 1 0.5 \
+        predict_lag1_deg [expr {atan($omega * 0.5e-9) * 180 / 3.141592653589793}] 0.5 \
+        predict_lag2_deg [expr {atan($omega * 0.3e-9) * 180 / 3.141592653589793}] 0.5 \
+        f_pred_mhz [expr {$omega / (2e6 * 3.141592653589793)}] 0.2 \
+        shift_pred_per_us $shift 0.5 \
+        shift_tran_per_us $shift 3 \
+        f_small_mhz [expr {$omega / (2e6 * 3.141592653589793)}] 1 \
+        f_tran_mhz [expr {$omega / (2e6 * 3.141592653589793)}] 2 \
+    ] {
+        set value [figure $found $name predict_known]
+        check {[near_pct $value $expected $percent]} "$name = $value, expected $expected within $percent %"
+    }
+    check {[figure $found shift_error_pct predict_known] < 3} "shift_error_pct = [dict get $found shift_error_pct]"
+    check {[figure $found freq_error_pct predict_known] < 2} "freq_error_pct = [dict get $found freq_error_pct]"
+}
+
+# with 8 uS of loss on out_i the loop decays at (7.373 - 7.619 - 0.645) / 2 = -0.446 /us:
+# the sign stays, and there is no oscillation to compare a frequency with
+test predict_decaying {
+    lassign [predict_case predict_decaying {@GI@ 8u}] found output
+    set pred [figure $found shift_pred_per_us predict_decaying]
+    set tran [figure $found shift_tran_per_us predict_decaying]
+    check {[near_pct $pred -0.4455 1]} "shift_pred_per_us = $pred, expected -0.4455"
+    check {[near_pct $tran -0.4455 10]} "shift_tran_per_us = $tran, expected -0.4455"
+    check {![dict exists $found freq_error_pct]} "[printed $found freq_error_pct] for a decaying loop"
+    check {[string match "*grows into no sustained oscillation*" $output]} "no word on the missing oscillation"
+}
+
+# the crossings table from kept run outputs: corner "past" has every binding figure
+# of run20 and tune just past its limit, "inside" just inside or on it, and
+# "garbled" a figure that does not read, two missing and no trim
+proc crossings_table {name args} {
+    set out [file join $::work $name.rst]
+    lassign [run tclsh bench/qosc/crossings.tcl $out --corners tests/cases/crossings/corners.toml {*}$args] status output
+    return [list $status $output $out]
+}
+
+proc crossings_cells {path row} {
+    set lines [split [slurp $path] \n]
+    set at [lsearch -exact $lines "   * - $row"]
+    check {$at >= 0} "$path has no row $row"
+    return [lmap line [lrange $lines [expr {$at + 2}] [expr {$at + 4}]] {regsub {^\s*- } $line ""}]
+}
+
+test crossings_table_limits {
+    lassign [crossings_table crossings_limits --from tests/cases/crossings] status output out
+    check {$status == 0} "crossings.tcl failed: $output"
+    foreach {row past inside garbled} {
+        tuning_low {10.01 (missed)} 9.99 {no figure (missed)}
+        tuning_high {39.99 (missed)} 40 45
+        quadrature {3.01 (missed)} 3 1
+        thd_i {3.01 (missed)} 2.99 {no figure (missed)}
+        thd_q {3.01 (missed)} 2.99 1
+        startup {1.01 (missed)} 0.99 {no figure (missed)}
+        active_current {300.1 (missed)} 299.9 200
+        trim_ibias_ua 9.5 8.5 none
+    } {
+        set cells [crossings_cells $out $row]
+        check {$cells eq [list $past $inside $garbled]} "$row: '[join $cells {', '}]', expected '$past', '$inside', '$garbled'"
+    }
+    check {[regexp -all -line {^missed: } $output] == 10} "[regexp -all -line {^missed: } $output] misses printed, expected 10"
+}
+
+test crossings_table_refuses_missing_output {
+    set folder [file join $::work crossings_partial]
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob tests/cases/crossings/*.log] {
+        if {[file tail $path] ne "inside.tune.log"} {
+            file copy $path $folder
+        }
+    }
+    lassign [crossings_table crossings_partial --from $folder] status output out
+    check {$status != 0} "crossings.tcl passed without inside.tune.log"
+    check {[string match "*inside.tune.log: no such run output*" $output]} "no word on the missing output: $output"
+    lassign [crossings_table crossings_no_corners --from tests/cases/crossings --corners tests/cases/no_such_corners.toml] status output
+    check {$status != 0 && [string match "*no such corners file*" $output]} "a missing corners file: $output"
 }
 
 # run

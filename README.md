@@ -2,7 +2,7 @@
 
 tailcellkit is a set of SKY130 analog layout primitives, written as Magic Tcl procedures that draw a cell and write its SPICE subcircuit from the same parameters, and a duty-cycled OTA-C quadrature oscillator (qosc) built from them. The oscillator is meant for a sensor interface that wakes a quadrature reference, lets it settle, measures and puts it back to sleep many times a second. Its limits are the locked files under `signoff/`.
 
-The common-centroid differential pair and the ratioed current mirror are built, with their grids, benches and sign-off. The folded-cascode transconductor (`ota`) and its bias cell are built at schematic level, sized by `sizing/size.tcl` and characterised over the tuning range at five corners (`doc/ota.rst`). The oscillator's bias block, VCM reference and limiter with its references are built at schematic level, with their benches and the loop's excess in the sizing (`doc/blocks.rst`). The oscillator loop (`qosc`) is built at schematic level from these cells, with the 20 MHz bench that trims `ibias` from sleep and measures quadrature, THD, start-up and current at five corners and 30 mismatch samples, and a bench of the loop's own excess (`doc/qosc.rst`). THD and quadrature miss their limits at the ff corners. No layout of these cells is drawn yet. The tune and sleep benches of the oscillator, its layout and views and the other primitives are not built yet, and every row, cell, view and fault still missing or unmet is listed in `signoff/pending`.
+The common-centroid differential pair and the ratioed current mirror are built, with their grids, benches and sign-off. The folded-cascode transconductor (`ota`) and its bias cell are built at schematic level, sized by `sizing/size.tcl` and characterised over the tuning range at five corners (`doc/ota.rst`). The oscillator's bias block, VCM reference and limiter with its references are built at schematic level, with their benches and the loop's excess in the sizing (`doc/blocks.rst`). The oscillator loop (`qosc`) is built at schematic level from these cells, with the 20 MHz bench that trims `ibias` from sleep and measures quadrature, THD, start-up and current, the bench of the two ends of the tuning sweep, the sleep bench and the bench of the two compared rows (frequency and pole shift predicted from the loop's small-signal admittances against a small start), at five corners and 30 mismatch samples, and a bench of the loop's own excess (`doc/qosc.rst`). THD and quadrature miss their limits at the ff corners, and the top of the tuning sweep misses at the ss corners. No layout of these cells is drawn yet. The oscillator's layout and views and the other primitives are not built yet, and every row, cell, view and fault still missing or unmet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -42,7 +42,7 @@ The specification names OpenVAF and xschem. This machine serves OpenVAF as the O
 | Path | Contents |
 |---|---|
 | `layout/` | one Magic Tcl file per primitive, the shared row drawing and the build drivers |
-| `bench/` | ngspice decks per block, `bench/qosc/measure.inc` (the oscillator's shared measurement script), `bench/run.tcl` (a deck at one corner of `signoff/corners.toml`); `bench/study/` and `bench/ota/study/` hold study decks |
+| `bench/` | ngspice decks per block, `bench/qosc/measure.inc` (the oscillator's shared measurement script), `bench/qosc/growth.inc` (the growth rate of a small start), `bench/qosc/crossings.tcl` (run20 and tune at the crossings of `bench/qosc/crossings.toml`, once outside CI), `bench/run.tcl` (a deck at one corner of `signoff/corners.toml` or of another corners file); `bench/study/` and `bench/ota/study/` hold study decks |
 | `sizing/` | `devices.tcl`, `size.tcl` (with `blocks.tcl`, `excess.tcl` and `loop.tcl`) and `char.tcl`, and the files they generate: `devices.tbl`, `params.tcl`, `params.spice`, `ota_char.tbl`, `limiter.tbl`, `nodecap.tbl` |
 | `checks/` | `spec_table.tcl` and `excess_table.tcl`, which write the figure tables of the documents from signoff's values and from the sizing (`make tables`) |
 | `signoff/` | the three configurations, the locked copies and `pending` |
