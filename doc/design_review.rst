@@ -45,8 +45,7 @@ part.
        within 4.2 % of eq. (8) with G_L0 at five corners (R10), and
        ``bench/qosc/tune.sp`` finds a sustained oscillation at the bottom of
        the sweep at five corners and in all 30 samples, the lowest
-       amplitude 230 mVpp (``signoff sim signoff/qosc.toml tune predict
-       --schematic`` on this issue's work).
+       amplitude 230 mVpp (``.ci/run`` on a clean clone of commit 7b58140).
    * - R2
      - With L = 1 um the top mirror puts its pole at 130 to 280 MHz. The lag
        of gm1 at 20 MHz is then 5.9 to 7.5 deg across the corners, which
@@ -187,7 +186,16 @@ part.
        escapes is listed as a miss. The design is not weakened to catch a
        fault.
      - faults check of the qosc configuration
-     - open (oscillator not built)
+     - ``tests/faults/gm2_half_width.patch`` puts ``ota_half``, every
+       device of the transconductor at half its width and fingers, tail
+       included, in place of gm2. Computed margin under the 40 MHz of
+       tuning_high, from the faults check of ``.ci/run`` on a clean clone of
+       commit 7b58140: tt 8.58 MHz (31.42 MHz), ss_cold 14.18
+       MHz (25.82), ss_hot 13.90 MHz (26.10), ff_cold 1.55 MHz (38.45),
+       ff_hot 8.58 MHz (31.42). No corner escapes, but the clean row misses
+       at ss_cold and ss_hot, so signoff finds that the fault can catch
+       nothing and the entry stays listed in ``signoff/pending``. The
+       open-limiter fault is a layout fault and is not built yet.
    * - R10
      - The compared row for the pole shift has no small start to measure,
        because every bench starts from the kick. A small start gives
@@ -201,8 +209,8 @@ part.
        free equilibrium with 10 mV added on ``out_i``, ``en`` high and no
        kick, fits the half-cycle peaks under 40 mV, and compares the rate
        with eq. (8) for two nodes, whose conductance on the I node holds
-       G_L0. ``signoff sim signoff/qosc.toml tune predict --schematic`` on
-       this issue's work gives 7.73 /us against 7.71 /us at tt and
+       G_L0. ``signoff run signoff/qosc.toml`` in ``.ci/run`` on a clean
+       clone of commit 7b58140 gives 7.73 /us against 7.71 /us at tt and
        shift_error_pct of 0.2 to 4.2 % at the five corners (4.2 % at
        ff_hot) against 30 %; the hand check at tt is in ``doc/qosc.rst``,
        "Compared rows".
@@ -220,7 +228,11 @@ part.
      - The run20 bench steps at 0.2 ns (T/250) and takes 30 to 45 s per
        corner or sample on one core. The CI time of the first landing
        (five corners and 30 samples of run20) is in the closing note of the
-       issue that built the loop.
+       issue that built the loop. With the tune, sleep and predict benches,
+       the 30 samples of tune and sleep and the gm2 fault, ``.ci/run`` on a
+       clean clone of commit 7b58140, pinned to two cores, took 1497 s for
+       ``make`` and ``make check``, of which the qosc spec check took
+       1156 s and its faults check 133 s.
 
 Second review of the plan
 -------------------------

@@ -233,7 +233,8 @@ and a swing of 1 mV or more. ``measure.inc`` takes the frequency of the
 oscillation that the start grows into. The bench prints
 ``freq_error_pct`` = abs(f_pred / f_tran - 1) x 100 and ``shift_error_pct``
 = abs(sigma_pred / sigma_tran - 1) x 100, and beside them the terms of both
-predictions and the frequency of the growing start (``f_small_mhz``).
+predictions, the frequency of the growing start (``f_small_mhz``) and the
+peak-to-peak of ``out_i`` in the limit cycle (``tran_amp_i_mvpp``).
 
 ``bench/qosc/crossings.tcl`` runs ``run20`` and ``tune`` once, outside CI, at
 the crossings of ``bench/qosc/crossings.toml`` (section "Crossings"), through
@@ -243,7 +244,7 @@ Figures
 -------
 
 The figures of ``signoff run signoff/qosc.toml`` on the schematic, run by
-``.ci/run`` on a clean clone of commit 2479d49, are in
+``.ci/run`` on a clean clone of commit 7b58140, are in
 ``doc/qosc_figures.rst`` (``make tables``). The worst cases over the five
 corners and the 30 samples are below.
 
@@ -254,6 +255,18 @@ corners and the 30 samples are below.
      - Limit
      - Worst
      - Where
+   * - tuning_low
+     - 10 MHz or less
+     - 6.47 MHz
+     - ff_cold; 5.38 to 5.90 MHz elsewhere
+   * - tuning_high
+     - 40 MHz or more
+     - 36.0 MHz (missed)
+     - ss_hot; ss_cold 36.6 MHz, 43.0 to 54.3 MHz elsewhere
+   * - sleep_current
+     - 200 nA
+     - 10.7 nA
+     - ff_hot; 1.75 nA at ss_hot
    * - quadrature
      - 3 deg
      - 4.23 deg (missed)
@@ -274,6 +287,18 @@ corners and the 30 samples are below.
      - 300 uA
      - 267 uA
      - ss_hot
+   * - tuning_low_mc
+     - 10 MHz or less
+     - 6.84 MHz
+     - tt, sample 18; 4.75 MHz the least
+   * - tuning_high_mc
+     - 40 MHz or more
+     - 40.55 MHz
+     - tt, sample 21; 45.64 MHz the most
+   * - sleep_current_mc
+     - 200 nA
+     - 0.262 nA
+     - tt, sample 16
    * - thd_i_mc
      - 3 %
      - 4.84 % (missed, 15 of 30 samples over)
@@ -295,6 +320,124 @@ The trim took two steps at tt and ss_cold and three at ss_hot, ff_cold and
 ff_hot. The trimmed biases are 9.09 uA (tt), 10.70 uA (ss_cold), 11.41 uA
 (ss_hot), 7.53 uA (ff_cold) and 9.48 uA (ff_hot). The run20 bench takes
 about 30 to 45 s per corner or sample on one core.
+
+Tuning range and sleep
+----------------------
+
+The bottom of the sweep (2.2 uA) runs at 5.38 MHz (ss_hot, ff_hot) to
+6.47 MHz (ff_cold), and every corner settles in 0.72 to 1.19 us and runs 26
+to 34 periods after it. In the 30 samples the bottom spans 4.75 to 6.84 MHz,
+and every sample sustains, sample 18 too, whose excess at the bottom is
+0.012 by ``bench/qosc/excess.sp``; its amplitude falls to about 230 mVpp, the
+least of the samples. The top (26.5 uA) reaches 43.0 to 54.3 MHz at tt and
+the ff corners and 36.0 and 36.6 MHz at ss_hot and ss_cold, so tuning_high
+misses at both ss corners. The samples reach 40.55 to 45.64 MHz at tt. The
+top of the sweep is sized from the transconductor's 1 pF characterisation,
+and the loop's own small-signal frequency at the top is 37.3 MHz at ss_hot
+(shared/architecture.md, section "Excess and distortion over corners and
+samples"); the issue on loop closure sizes the top current from the loop
+bench.
+
+In sleep the block draws 0.070 nA (ss_cold) to 10.7 nA (ff_hot), against
+200 nA, and 0.238 to 0.262 nA in the samples.
+
+The rows are from ``.ci/run`` on a clean clone of commit 7b58140
+(``doc/qosc_figures.rst``), and the start-up times, period counts and
+amplitudes from ``signoff sim signoff/qosc.toml tune --schematic`` on the
+same benches.
+
+Compared rows
+-------------
+
+``bench/qosc/predict.sp`` at the tt 20 MHz bias (8.31 uA) gives, at tt
+(``signoff sim signoff/qosc.toml predict --schematic``, with
+``tran_amp_i_mvpp``, which was added to the bench after commit 7b58140; the
+other figures equal those of the CI run on that commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Printed
+   * - gm1, gm2 (10 kHz)
+     - 125.42 uS, 125.28 uS
+   * - C_I, C_Q (at f_pred)
+     - 1001.7 fF, 1000.2 fF
+   * - G_I, G_Q (10 kHz)
+     - -5.470 uS, 1.810 uS
+   * - phi_1, phi_2 (at f_pred)
+     - 2.711 deg, 2.673 deg
+   * - f_pred, f_small, f_tran
+     - 19.93 MHz, 19.69 MHz, 18.62 MHz
+   * - out_i of the limit cycle
+     - 365 mVpp
+   * - sigma_pred, sigma_tran
+     - 7.714 /us, 7.730 /us (seven peaks)
+
+Hand check of the frequency: gm1 gm2 = 125.42 x 125.28 = 15713 uS2 and
+C_I C_Q = 1.0019 pF2, so Omega_o = sqrt(1.5713e-8 / 1.0019e-24) = 1.2523e8
+/s and f_pred = 19.93 MHz. The sizing aims at gm = 2 pi 20 MHz x 1 pF =
+125.66 uS on 1.0 pF at each node, so the operating point lands within 0.3 %
+of it. The transient's 18.62 MHz is 7.0 % below: the growing start runs at
+19.69 MHz, 1.2 % below the prediction, so the rest comes with the limit
+cycle's 365 mVpp (``tran_amp_i_mvpp``); that gm1 and gm2 give less than
+their small-signal gm at that swing is the likely cause, not separated by a
+run here.
+
+Hand check of the pole shift: tan 2.711 deg + tan 2.673 deg = 0.04736 +
+0.04668 = 0.09404, times Omega_o gives 1.1777e7 /s; G_I / C_I = -5.470 uS /
+1.0017 pF = -5.461e6 /s and G_Q / C_Q = 1.810 uS / 1.0002 pF = 1.809e6 /s;
+sigma_pred = (1.1777e7 + 5.461e6 - 1.809e6) / 2 = 7.71e6 /s. Read off the
+same waveform (the tt run of the deck with a ``write`` of ``out_i`` added,
+peaks taken by a separate Python reading of the raw file), the half-cycle
+peak of 14.97 mV at 51.49 ns and that of 39.75 mV at 178.39 ns give
+ln(39.75 / 14.97) / 126.90 ns = 7.70e6 /s, within 0.5 % of the fitted 7.73
+/us. In eq. (8) terms the net excess is 2 sigma / Omega_o = 0.123, against
+0.126 from ``bench/qosc/excess.sp`` at the same bias.
+
+Over the five corners the pole shift agrees within 0.2 % (tt) to 4.2 %
+(ff_hot, four peaks under 40 mV) against 30 %, and the frequency within 4.1
+to 7.0 % at tt and the ss corners, with 319 to 365 mVpp on ``out_i``, but
+16.0 % at ff_cold and 19.9 % at ff_hot against 10 %, with 402 and 425 mVpp
+(row predicted_frequency, listed in ``signoff/pending``). The small start
+runs within 1.1 to 2.5 % of the prediction at every corner, so the
+small-signal prediction holds and the miss grows with the limit cycle's
+amplitude.
+
+Planted fault of gm2
+--------------------
+
+``tests/faults/gm2_half_width.patch`` adds ``ota_half``, the transconductor
+with every device at half its width and half its fingers (the tail
+included, finger width kept), and puts it in place of gm2. In the faults
+check the top of the sweep falls to 31.42 MHz (tt), 25.82 MHz (ss_cold),
+26.10 MHz (ss_hot), 38.45 MHz (ff_cold) and 31.42 MHz (ff_hot), 0.705 to
+0.730 of the clean figures, close to 1/sqrt(2). Every corner lies under
+40 MHz, the least margin 1.55 MHz at ff_cold. signoff judges the row as a
+whole, and the clean row already misses at ss_cold and ss_hot, so the check
+reports that the fault can catch nothing; it stays listed
+(``qosc:faults:gm2_half_width``) until tuning_high is met. These figures are
+from the faults check of ``.ci/run`` on a clean clone of commit 7b58140.
+
+Crossings
+---------
+
+The architecture pairs slow silicon with the low supply and high passives
+and fast silicon with the high supply and low passives. The crossings take
+the supply or the passives from the other side: ss cold at 1.26 V
+(``ss_cold_1v26``), and with low passives as well
+(``ss_cold_1v26_low_rc``), ff hot at 1.14 V (``ff_hot_1v14``), ss with low
+passives at both temperatures, and ff with high passives at both. They are
+in ``bench/qosc/crossings.toml`` and were run once, outside CI, by
+``tclsh bench/qosc/crossings.tcl doc/qosc_crossings.rst 6`` on the
+schematic netlists of commit 7b58140, with ``run20`` and ``tune``:
+
+.. include:: qosc_crossings.rst
+
+ff with high passives at 85 C misses the top of the sweep (37.5 MHz), and
+the ff hot crossings miss THD and quadrature as ff_hot does. Each miss is a
+``crossings:`` row of ``signoff/pending``. The crossings did not run
+``predict``, ``sleep``, ``excess`` or the 30 samples.
 
 Attempts on THD
 ---------------
@@ -353,12 +496,21 @@ Known weaknesses
 - thd_i, thd_q and quadrature miss at the ff corners, and thd_i_mc misses in
   15 of 30 samples (listed in ``signoff/pending``).
 - With mismatch the loop's excess at the bottom of the sweep falls to 0.012
-  in one sample of 30 and under 0.065 in three, so tuning_low_mc is at risk
-  once the tune bench is built. The excess bench holds both nodes at VCM,
-  while the running I node sits at VCM plus gm1's offset.
+  in one sample of 30 and under 0.065 in three. Every sample still sustains
+  at the bottom in the tune bench, the weakest at about 230 mVpp, but a
+  start from sleep at that excess is slow. The excess bench holds both
+  nodes at VCM, while the running I node sits at VCM plus gm1's offset.
+- tuning_high misses at ss_cold and ss_hot (36.6 and 36.0 MHz) and at the
+  ff hot crossing with high passives (37.5 MHz), and its least sample at tt
+  has 0.55 MHz of margin.
+- The gm2 fault cannot be judged by signoff while tuning_high misses at the
+  ss corners.
+- predicted_frequency misses at the ff corners, where the limit cycle's
+  amplitude drives gm1 and gm2 past their linear range.
+- At ff_hot the growth fit of the predict bench has four peaks, the least
+  that it accepts; a corner or sample of larger excess would give no
+  shift_error_pct.
 - The amplitude exceeds the 400 mVpp stretch limit at ff_hot and ff_cold.
 - The unit's clamped devices make gm3 and gm4 carry a little more gm per
   unit than the ratio says (0.121 of gm1 for a 0.106 unit in attempt 0).
 - C2 is sized from the I node's capacitance at rest.
-- The tune and sleep benches of the oscillator are not built, so the tuning
-  range and the sleep current of the whole block are not yet measured.

@@ -120,6 +120,7 @@ else
 end
 if $meas_ok = 1
   echo "f_tran_mhz = $meas_freq_mhz"
+  echo "tran_amp_i_mvpp = $meas_amp_i_mvpp"
   let value = abs($predict_wo / (2 * pi * 1e6 * $meas_freq_mhz) - 1) * 100
   echo "freq_error_pct = $&value"
 else
