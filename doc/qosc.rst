@@ -150,8 +150,9 @@ after each transient (``source``, as an ngspice command script).
        last third of the run
    * - (sustained)
      - the mean amplitude of the last five periods lies within 2 % of the
-       five before, and there are ten whole periods; otherwise no figure is
-       printed
+       five before, there are ten whole periods, ``out_i`` swings 1 mV or
+       more over the last third of the run, and a period spans 20 time
+       points or more on average; otherwise no figure is printed
    * - quad_error_deg
      - the phases of the fundamentals of ``out_i`` and ``out_q`` from one
        ngspice ``fourier`` at the measured frequency over the last period,

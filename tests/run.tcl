@@ -1419,6 +1419,23 @@ test measure_swing_floor {
     }
 }
 
+# at the deck's 0.075 ns step a period of 620 MHz spans 21.5 points and is
+# measured, one of 700 MHz spans 19.0 and is refused
+test measure_resolution_floor {
+    foreach {mhz resolved} {620 1 700 0} {
+        set name measure_resolution_$mhz
+        lassign [measure_envelope $name 0.2 "2 * 3.141592653589793 * ${mhz}e6 * time"] output found
+        if {$resolved} {
+            set value [figure $found frequency_mhz $name]
+            check {[near_pct $value $mhz 0.5]} "$name: frequency_mhz = $value, expected $mhz"
+        } else {
+            measure_silent $name $found
+            check {[regexp -line {^measure: not resolved, \S+ points a period on average, fewer than 20$} $output]} \
+                "$name: no word on the unresolved period"
+        }
+    }
+}
+
 # 1.2 V across 12 kohm
 test measure_supply_current {
     lassign [measure_deck measure_supply measure_supply_current] output
@@ -1714,6 +1731,14 @@ test tune_prints_nothing_unsustained {
         check {![dict exists $found $name]} "[printed $found $name] although the loop decays"
     }
     check {[regexp -all {gives no sustained oscillation: no figure} $output] == 2} "no word on the two decaying ends"
+
+    # the stand-in of run20 with a negative excess runs away from its start at
+    # vdd, and ngspice's waveform flips at the time step
+    lassign [tune_case tune_runaway {@FMHZ@ 20 @IBIAS20@ 7e-6 @POWER@ 0.8 @DRIFT@ 1 @EPSILON@ -0.05}] status found output
+    check {$status == 0} "tune.sp failed on the runaway stand-in: [lindex [split $output \n] end]"
+    foreach name {f_low_mhz f_high_mhz} {
+        check {![dict exists $found $name]} "[printed $found $name] for a waveform of the solver's time step"
+    }
 }
 
 test tune_refuses_missing_sweep {

@@ -122,6 +122,13 @@ repeat 1
   let measure_window_end = measure_rise_time[measure_rises - 1]
   let measure_period = (measure_window_end - measure_window_start) / 10
 
+  * a waveform that flips at the time step is the solver's, not the loop's
+  let measure_resolution = measure_period * (measure_points - 1) / (measure_end - time[0])
+  if measure_resolution lt 20
+    echo "measure: not resolved, $&measure_resolution points a period on average, fewer than 20"
+    break
+  end
+
   * half-cycle peaks, maxima first; one without the crossing after it is left out
   let measure_peaks = measure_rises + measure_falls
   let measure_peak_value = vector(measure_peaks)
