@@ -5,10 +5,8 @@
 # with the binding limits of signoff/qosc.limits.toml to OUT.rst; with --from it runs
 # nothing and reads DIR/CORNER.BENCH.log instead; run once outside CI, after make
 
-proc stop {message} {
-    puts stderr $message
-    exit 1
-}
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root sizing corners.tcl]
 
 proc slurp {path} {
     set handle [open $path]
@@ -17,7 +15,6 @@ proc slurp {path} {
     return $text
 }
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
 set corners_path [file join $root bench qosc crossings.toml]
 set from ""
 set positional {}
@@ -62,16 +59,7 @@ if {$from eq ""} {
     }
 }
 
-# corner names, in the file's order
-set corners {}
-foreach line [split [slurp $corners_path] \n] {
-    if {[regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
-        lappend corners $name
-    }
-}
-if {![llength $corners]} {
-    stop "$corners_path: no corner"
-}
+set corners [corner_names $corners_path]
 
 # the binding corner rows of the two benches: name, figure, min, max
 set rows {}

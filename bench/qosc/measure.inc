@@ -53,12 +53,14 @@ repeat 1
 
   * crossings, on the points after the first, of a swing of 1 mV or more
   let measure_late = time ge (measure_start + 2 * (measure_end - measure_start) / 3)
-  let measure_swing = vecmax(measure_i - 1e9 * (1 - measure_late)) - vecmin(measure_i + 1e9 * (1 - measure_late))
+  let measure_late_high = vecmax(measure_i - 1e9 * (1 - measure_late))
+  let measure_late_low = vecmin(measure_i + 1e9 * (1 - measure_late))
+  let measure_swing = measure_late_high - measure_late_low
   if measure_swing lt 1e-3
     echo "measure: not sustained, out_i swings $&measure_swing V over the last third of the run, under 1 mV"
     break
   end
-  let measure_level = (vecmax(measure_i - 1e9 * (1 - measure_late)) + vecmin(measure_i + 1e9 * (1 - measure_late))) / 2
+  let measure_level = (measure_late_high + measure_late_low) / 2
   let measure_above = measure_i ge measure_level
   let measure_last = measure_points - 1
   let measure_t = time[1, measure_last]
