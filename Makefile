@@ -9,12 +9,17 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := primitives ota qosc
 
+PYTHON_EXE ?= python3
+
+# pairs inside a ring of their own tap kind, which the ring check must pass
+RINGED := $(foreach cell,$(CELLS),$(if $(or $(and $(filter guardring_p_%,$(cell)),$(findstring __diffpair_nfet_,$(cell))),$(and $(filter guardring_n_%,$(cell)),$(findstring __diffpair_pfet_,$(cell)))),$(cell)))
+
 PARAMS ?= sizing/params.tcl
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := ota ota_unit ota_bias bias limiter vcm qosc
 SCHEMATIC_NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlist schematic sizing tables check test signoff clean
+.PHONY: all gds netlist schematic sizing tables check test rings signoff clean
 
 all: gds netlist schematic sizing
 
@@ -89,10 +94,14 @@ $(SCHEMATIC_NETLISTS): build/netlist/%.spice: design/%.sch design/%.sym build/xs
 
 check: all
 	$(MAKE) test
+	$(MAKE) rings
 	$(MAKE) signoff
 
 test: all
 	tclsh tests/run.tcl
+
+rings: $(RINGED:%=build/gds/%.gds)
+	$(PYTHON_EXE) checks/rings.py $^
 
 # OPEN is the verdict while signoff/pending holds rows; FAIL and ERROR stop CI
 signoff:
@@ -108,6 +117,7 @@ signoff:
 
 # the figure tables of the documents, from the last signoff run of each configuration
 tables:
+	tclsh checks/spec_table.tcl build/signoff/primitives/spec/values.csv signoff/primitives.toml doc/primitives_figures.rst
 	tclsh checks/spec_table.tcl build/signoff/ota/spec/values.csv signoff/ota.toml doc/ota_figures.rst
 	tclsh checks/spec_table.tcl build/signoff/qosc/spec/values.csv signoff/qosc.toml doc/qosc_figures.rst
 	tclsh checks/excess_table.tcl doc/excess_table.rst

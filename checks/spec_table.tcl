@@ -41,8 +41,9 @@ foreach line [lrange $lines 1 end] {
     if {![string is double -strict $value]} {
         stop "$values_path: '$value' in '$line' is not a number"
     }
-    if {$netlist ni {schematic extracted}} {
-        stop "$values_path: netlist '$netlist' in '$line' is neither schematic nor extracted"
+    # signoff calls the extracted netlist "layout"
+    if {$netlist ni {schematic layout}} {
+        stop "$values_path: netlist '$netlist' in '$line' is neither schematic nor layout"
     }
     if {![dict exists $rows $row]} {
         dict set rows $row {}
@@ -72,7 +73,7 @@ foreach row [dict keys $rows] {
     foreach where [dict get $rows $row] {
         lappend text "   * - $where"
         lappend text "     - [cell $values [list $row $where schematic]]"
-        lappend text "     - [cell $values [list $row $where extracted]]"
+        lappend text "     - [cell $values [list $row $where layout]]"
     }
     lappend text ""
 }

@@ -1,6 +1,6 @@
 # loads every primitive's procedures; works in tclsh and in Magic
 set here [file dirname [file normalize [info script]]]
-foreach file {cellname arrange row diffpair mirror} {
+foreach file {cellname arrange row diffpair mirror mimcap limiter guardring} {
     source [file join $here $file.tcl]
 }
 

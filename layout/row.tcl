@@ -25,6 +25,11 @@ namespace eval row {
 
     variable oy 0
     variable sy 1
+
+    # every pin drawn in this session, {name layer rect index}, and the
+    # extent of all paint
+    variable pins {}
+    variable extent {}
 }
 
 proc row::um {nm} {
@@ -44,7 +49,14 @@ proc row::global_box {x1 y1 x2 y2} {
 }
 
 proc row::paint_box {type x1 y1 x2 y2} {
+    variable extent
     lassign [global_box $x1 $y1 $x2 $y2] xa ya xb yb
+    if {$extent eq ""} {
+        set extent [list $xa $ya $xb $yb]
+    } else {
+        lassign $extent ea eb ec ed
+        set extent [list [expr {min($ea, $xa)}] [expr {min($eb, $ya)}] [expr {max($ec, $xb)}] [expr {max($ed, $yb)}]]
+    }
     box [um $xa] [um $ya] [um $xb] [um $yb]
     paint $type
 }
@@ -281,6 +293,8 @@ proc row::tap {device x1 x2 top} {
 }
 
 proc row::pin {name layer rect index} {
+    variable pins
+    lappend pins [list $name $layer $rect $index]
     lassign $rect x1 y1 x2 y2
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer

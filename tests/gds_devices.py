@@ -1,4 +1,4 @@
-"""Counts the transistors drawn in GDS files: gate = poly over diffusion.
+"""Counts the transistors (poly over diffusion) and MiM capacitors (capm) drawn in GDS files.
 
 Prints one line per cell, device kind and size: CELL MODEL W L COUNT (um).
 """
@@ -12,6 +12,7 @@ POLY = (66, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
+CAPM = (89, 44)
 
 
 def region(layout, cell, spec):
@@ -46,6 +47,15 @@ def devices(path):
         width = round(box.height() * dbu, 3)
         length = round(box.width() * dbu, 3)
         counts[(f"sky130_fd_pr__{kind}_{threshold}", width, length)] += 1
+
+    # Magic's extraction calls the x side of a MiM unit w and the y side l
+    for polygon in region(layout, top, CAPM).merged().each():
+        if not polygon.is_box():
+            raise SystemExit(f"{path}: a MiM capacitor that is not a rectangle at {polygon.bbox()}")
+        box = polygon.bbox()
+        width = round(box.width() * dbu, 3)
+        length = round(box.height() * dbu, 3)
+        counts[("sky130_fd_pr__cap_mim_m3_1", width, length)] += 1
     return top.name, counts
 
 
@@ -55,7 +65,7 @@ def main(paths):
     for path in paths:
         name, counts = devices(path)
         if not counts:
-            raise SystemExit(f"{path}: no transistor found")
+            raise SystemExit(f"{path}: no transistor or MiM capacitor found")
         for (model, width, length), count in sorted(counts.items()):
             print(f"{name} {model} {width:g} {length:g} {count}")
 

@@ -112,6 +112,21 @@ set bad_names {
     mirror_nfet_w2_l0p5_u2_r3x0   {ratio 3:0 has a side of 0 units}
     mirror_nfet_w2_l0p5_u1_r1x1   {cannot centre both sides}
     mirror_pfet_w2_l0p3_u2_r1x1   {L = 0.3 um is below 0.35}
+    mirror_nfet_w2_l0p5_u1_r1x4   {such as the A of BBABB, would put its drain strip beside a gate of the other side}
+    mimcap_w1p995_l10_u4          {MiM unit W = 1.995 um is below 2 um}
+    mimcap_w10_l30p005_u1         {MiM unit L = 30.005 um is above 30 um}
+    mimcap_w10_l10_u3             {3 units per side cannot be common-centroid}
+    mimcap_w10_l10_u0             {at least one unit per side}
+    mimcap_w10_l10_u10            {more than the 8 drawn in one row}
+    limiter_w4_l0p5_f6            {6 fingers per device cannot be centred}
+    limiter_w4_l0p145_f8          {L = 0.145 um is below 0.15}
+    limiter_w4_l0p5_f68           {more than the 64 drawn in one row}
+    guardring_p_w0p285__diffpair_nfet_w4_l0p35_f4 {ring width 0.285 um is below 0.29 um}
+    guardring_q_w0p29__diffpair_nfet_w4_l0p35_f4  {unknown ring kind 'q'}
+    guardring_n_w0p29__diffpair_nfet_w8_l0p35_f4  {W = 8 um is above 4 um}
+    guardring_p_w0p29__diffpair_nfet_w8p005_l0p35_f4 {W = 8.005 um is above 8 um}
+    guardring_p_w0p29__mimcap_w10_l10_u4          {a ring encloses a transistor primitive}
+    guardring_p_w0p29__diffpair_nfet_w4_l0p35     {not a primitive's cell name}
 }
 
 test netlist_rejects_bad_parameters {
@@ -138,7 +153,9 @@ test layout_rejects_bad_parameters {
 
 test limits_themselves_accepted {
     foreach name {diffpair_pfet_w0p42_l0p35_f2 diffpair_nfet_w0p42_l0p15_f4 mirror_nfet_w0p42_l0p15_u1_r2x4 \
-            diffpair_pfet_w4_l20_f8 mirror_nfet_w2_l20_u2_r1x1} {
+            diffpair_pfet_w4_l20_f8 mirror_nfet_w2_l20_u2_r1x1 mimcap_w2_l2_u1 mimcap_w30_l30_u8 \
+            limiter_w0p42_l0p15_f4 limiter_w4_l20_f64 guardring_p_w0p29__diffpair_nfet_w8_l0p35_f4 \
+            guardring_n_w2__mirror_pfet_w8_l0p35_u2_r1x1} {
         set out [file join $::work $name.spice]
         lassign [run tclsh layout/write_netlist.tcl $name $out] status output
         check {$status == 0} "$name: rejected ($output)"
@@ -152,6 +169,8 @@ proc netlist_devices {text} {
     set written {}
     foreach line [split $text \n] {
         if {[regexp {^X\S+ \S+ \S+ \S+ \S+ (\S+) w=(\S+) l=(\S+)$} $line -> model w l]} {
+            dict incr written "$model w=$w l=$l"
+        } elseif {[regexp {^X\S+ \S+ \S+ (sky130_fd_pr__cap_mim_m3_1) w=(\S+) l=(\S+)$} $line -> model w l]} {
             dict incr written "$model w=$w l=$l"
         }
     }
@@ -210,13 +229,46 @@ test device_comparison_sees_a_change {
     check {[device_mismatch $cell $drawn $longer] ne ""} "a netlist with another L matched"
     check {[device_mismatch other_cell $drawn $text] ne ""} "a cell with no GDS matched"
     check {[catch {gds_devices [list tests/cases/no_such.gds]}]} "a missing GDS gave a count"
+
+    # a MiM pair of oblong units, drawn here because the grid's units are square
+    set cell mimcap_w5_l10_u2
+    set gds [file join $::work $cell.gds]
+    set ::env(CELL) $cell
+    set ::env(GDS) $gds
+    lassign [run magic -dnull -noconsole -rcfile $::magicrc layout/draw_cell.tcl </dev/null] status output
+    check {$status == 0} "$cell could not be drawn: $output"
+    set drawn [gds_devices [list $gds]]
+    set text [primitive::dispatch $cell netlist]
+    check {[device_mismatch $cell $drawn $text] eq ""} "[device_mismatch $cell $drawn $text]"
+    set lines [split $text \n]
+    set first [lsearch -regexp $lines {^XB}]
+    set fewer [join [lreplace $lines $first $first] \n]
+    check {[device_mismatch $cell $drawn $fewer] ne ""} "a MiM netlist with one unit fewer matched"
+    set swapped [string map {"w=5 l=10" "w=10 l=5"} $text]
+    check {[device_mismatch $cell $drawn $swapped] ne ""} "a MiM netlist with W and L swapped matched"
+    set smaller [string map {"w=5 l=10" "w=5 l=9.5"} $text]
+    check {[device_mismatch $cell $drawn $smaller] ne ""} "a MiM netlist with another unit size matched"
+
+    # metal alone: neither a transistor nor a MiM capacitor
+    set bare [file join $::work bare_metal.gds]
+    lassign [run $::python -c "import klayout.db as db; layout = db.Layout(); cell = layout.create_cell('bare'); cell.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 1000, 1000)); layout.write('$bare')"] status output
+    check {$status == 0 && [file exists $bare]} "no bare GDS written: $output"
+    check {[catch {gds_devices [list $bare]} message] && [string match "*no transistor or MiM capacitor found*" $message]} \
+        "a GDS with no device gave a count"
 }
 
 # arrangement
 
 test rows_are_common_centroid {
-    foreach cell [concat [grid_cells] {diffpair_pfet_w4_l0p35_f8 mirror_nfet_w2_l0p5_u4_r1x3}] {
-        set plan [primitive::dispatch $cell plan]
+    foreach cell [concat [grid_cells] {diffpair_pfet_w4_l0p35_f8 mirror_nfet_w2_l0p5_u4_r1x3 \
+            limiter_w2_l0p5_f4 limiter_w2_l0p5_f64}] {
+        # a ringed cell by the cell inside it; the MiM pair has a test of its own
+        regexp {^guardring_[a-z0-9]+_w[0-9p]+__(.+)$} $cell -> cell
+        if {[string match mimcap_* $cell]} {
+            continue
+        }
+        set params [cellname::parse $cell 1]
+        set plan [[dict get $params kind]::plan $params]
         set totals {A 0 B 0}
         foreach row [dict get $plan rows] {
             set gates [dict get $row gates]
@@ -227,8 +279,7 @@ test rows_are_common_centroid {
             }
             arrange::strips [dict get $row start] $gates
         }
-        set params [cellname::parse $cell]
-        if {[dict get $params kind] eq "diffpair"} {
+        if {[dict get $params kind] in {diffpair limiter}} {
             set expected [list A [dict get $params fingers] B [dict get $params fingers]]
         } else {
             set unit [dict get $params unit]
@@ -258,6 +309,134 @@ test pair_rows_abba_over_baab {
     check {$rows eq {ABBA}} "two fingers per side drew $rows"
 }
 
+# the MiM row: U units a side, one centroid from U = 2, and a half turn that
+# maps A onto B except at U = 2, where ABBA is the only centred order
+test mim_row_centred_and_point_symmetric {
+    set cells [lsearch -all -inline [grid_cells] mimcap_*]
+    foreach units {2 6 8} {
+        lappend cells mimcap_w5_l10_u$units
+    }
+    foreach cell $cells {
+        set plan [primitive::dispatch $cell plan]
+        set order [dict get $plan order]
+        set units [dict get [cellname::parse $cell] units]
+        foreach letter {A B} {
+            check {[llength [lsearch -all $order $letter]] == $units} "$cell: [join $order {}] has not $units units of $letter"
+        }
+        if {$units > 1} {
+            set offset [expr {[mimcap::centroid $order A] - [mimcap::centroid $order B]}]
+            check {abs($offset) < 1e-9} "$cell: [join $order {}] has its centroids $offset units apart"
+        }
+        if {$units != 2} {
+            check {[lreverse $order] eq [arrange::swapped $order]} "$cell: [join $order {}] turned is not the same with A and B exchanged"
+        }
+        set lines [regexp -all -inline -line {^X.*$} [primitive::dispatch $cell netlist]]
+        check {[llength $lines] == 2 * $units} "$cell: [llength $lines] units in the netlist"
+    }
+    check {[join [mimcap::order 4] ""] eq "ABBABAAB"} "four units a side drew [join [mimcap::order 4] {}]"
+}
+
+test limiter_row_ends_on_out {
+    foreach cell [concat [lsearch -all -inline [grid_cells] limiter_*] {limiter_w2_l0p5_f4 limiter_w2_l0p5_f64}] {
+        set plan [primitive::dispatch $cell plan]
+        check {[dict get $plan nets S] eq "out"} "$cell: the shared strips are [dict get $plan nets S]"
+        set row [lindex [dict get $plan rows] 0]
+        set strips [arrange::strips [dict get $row start] [dict get $row gates]]
+        foreach index {0 1 end-1 end} {
+            check {[lindex $strips $index] eq "S"} "$cell: strip $index is [lindex $strips $index]"
+        }
+        set dummies [regexp -all -inline -line {^XD\S* .*$} [primitive::dispatch $cell netlist]]
+        check {[llength $dummies] == 2} "$cell: [llength $dummies] dummies"
+        foreach line $dummies {
+            check {[lrange $line 1 3] eq {out out out}} "$cell: dummy '$line'"
+        }
+    }
+}
+
+# guard rings and the ring check
+
+proc rings {args} {
+    lassign [run $::python checks/rings.py {*}$args] status output
+    regsub {\nchild process exited abnormally$} $output "" output
+    spit [file join $::work rings.[llength [glob -nocomplain [file join $::work rings.*.out]]].out] $output
+    return [list $status $output]
+}
+
+proc ring_case {script args} {
+    lassign [run $::python tests/cases/rings/$script {*}$args] status output
+    check {$status == 0} "$script $args: $output"
+}
+
+proc ringed_pairs {} {
+    return [lsearch -all -inline -regexp [grid_cells] {^guardring_(p_.*__diffpair_nfet|n_.*__diffpair_pfet)_}]
+}
+
+test ring_check_passes_ringed_pairs {
+    set cells [ringed_pairs]
+    check {[llength $cells] >= 2} "the grid has [llength $cells] ringed pairs"
+    foreach cell $cells {
+        lassign [rings build/gds/$cell.gds] status output
+        check {$status == 0 && [regexp {^ok } $output]} "$cell: $output"
+    }
+}
+
+test ring_check_fails_unringed_pair {
+    foreach cell {diffpair_nfet_w4_l0p35_f4 diffpair_pfet_w4_l0p35_f4} {
+        lassign [rings build/gds/$cell.gds] status output
+        check {$status == 1 && [string first "no closed ring encloses it" $output] >= 0} "$cell: $output"
+    }
+}
+
+test ring_check_fails_missing_segment {
+    foreach cell [ringed_pairs] {
+        foreach side {left right top bottom} {
+            set cut [file join $::work $cell.$side.gds]
+            ring_case cut_side.py build/gds/$cell.gds $cut $side
+            lassign [rings $cut] status output
+            check {$status == 1 && [string first "no closed ring encloses it" $output] >= 0} \
+                "$cell without its $side side: $output"
+        }
+    }
+}
+
+test ring_check_fails_wrong_kind {
+    foreach {cell needs} {
+        guardring_p_w0p5__diffpair_pfet_w4_l0p35_f4 {only a p+ ring in the substrate encloses it}
+        guardring_n_w0p29__diffpair_nfet_w1_l1_f2 {only an n+ ring in an n-well encloses it}
+    } {
+        lassign [rings build/gds/$cell.gds] status output
+        check {$status == 1 && [string first $needs $output] >= 0} "$cell: $output"
+    }
+}
+
+test ring_check_two_pairs_either_order {
+    set ringed build/gds/guardring_p_w0p29__diffpair_nfet_w4_l0p35_f4.gds
+    set bare build/gds/diffpair_nfet_w4_l0p35_f4.gds
+    foreach {name first second} [list ringed_first $ringed $bare bare_first $bare $ringed] {
+        set path [file join $::work two_$name.gds]
+        ring_case two_cells.py $path $first $second
+        lassign [rings $path] status output
+        set lines [split [string trim $output] \n]
+        check {[llength $lines] == 2} "$name: expected a line for each pair, got '$output'"
+        check {[llength [lsearch -all -regexp $lines {^ok }]] == 1} "$name: one pair should pass: $output"
+        check {[llength [lsearch -all -regexp $lines {^FAIL .*no closed ring}]] == 1} "$name: one pair should fail: $output"
+        check {$status == 1} "$name: exit $status"
+    }
+}
+
+test ring_check_refuses_bad_input {
+    foreach {path needs} {
+        tests/cases/rings/no_such.gds {cannot read the GDS}
+        tests/cases/rings/not_a_gds.gds {cannot read the GDS}
+        build/gds/mirror_nfet_w2_l0p5_u2_r1x4.gds {no diffpair cell found}
+    } {
+        lassign [rings $path] status output
+        check {$status == 2 && [string first $needs $output] >= 0} "$path: exit $status, '$output'"
+    }
+    lassign [rings] status output
+    check {$status == 2} "no file: exit $status"
+}
+
 # the list of cells
 
 test cell_list_skips_comments {
@@ -274,7 +453,7 @@ test cell_list_refuses_bad_input {
 }
 
 test benches_hold_the_chosen_cells {
-    foreach {bench var} {pair pair mirror mirror} {
+    foreach {bench var} {pair pair mirror mirror limiter limiter mimpair mim} {
         set cell [toml_var signoff/primitives.toml $var]
         set deck [slurp bench/primitives/$bench.sp]
         check {[regexp -line "^Xdut .* $cell\$" $deck]} "bench/primitives/$bench.sp does not hold $cell"
@@ -321,6 +500,173 @@ test mirror_ratio_known_answer {
 test mirror_bench_without_cell_prints_nothing {
     lassign [run_bench bench/primitives/mirror.sp "" mirror_missing] status found output
     check {![dict exists $found ratio_error_pct]} "a run with no cell printed ratio_error_pct"
+}
+
+# the limiter's knee difference, D1 over D2; the ideal cell's junctions sit
+# 10 mV apart at a value of 0.01
+proc limiter_knee_case {value name} {
+    return [run_bench bench/primitives/limiter.sp [ideal_cell limiter_pair $value] $name]
+}
+
+test limiter_knee_known_answer {
+    foreach {value expected} {0.013 3 0.007 -3 0.06 50 -0.04 -50 0.01 0} {
+        lassign [limiter_knee_case $value limiter_knee_$value] status found
+        check {$status == 0} "limiter bench on $value failed"
+        foreach name {knee_delta_mv knee_delta_signed_mv vgs_lo_mv vgs_hi_mv} {
+            check {[dict exists $found $name]} "limiter on $value: no $name among [dict keys $found]"
+        }
+        set tolerance [expr {max(abs($expected) * 0.01, 0.05)}]
+        set signed [dict get $found knee_delta_signed_mv]
+        check {[near $signed $expected $tolerance]} "limiter on $value: knee_delta_signed_mv = $signed, expected $expected"
+        check {[near [dict get $found knee_delta_mv] [expr {abs($expected)}] $tolerance]} \
+            "limiter on $value: knee_delta_mv = [dict get $found knee_delta_mv], expected [expr {abs($expected)}]"
+        set difference [expr {[dict get $found vgs_lo_mv] - [dict get $found vgs_hi_mv]}]
+        check {[near $difference $expected $tolerance]} "limiter on $value: vgs_lo_mv - vgs_hi_mv = $difference"
+    }
+}
+
+test limiter_knee_without_cell_prints_nothing {
+    lassign [run_bench bench/primitives/limiter.sp "" limiter_knee_missing] status found
+    check {![dict exists $found knee_delta_mv] && ![dict exists $found knee_delta_signed_mv]} \
+        "a run with no cell printed a knee figure"
+}
+
+# a knee current of zero or of the wrong sign, and a cell whose D2 is open
+test limiter_knee_refuses_bad_input {
+    set deck [slurp bench/primitives/limiter.sp]
+    check {[regexp -line {^\.param iknee = \S+$} $deck]} "bench/primitives/limiter.sp has no .param iknee line"
+    set cell [ideal_cell limiter_pair 0.013]
+    foreach {case current} {zero 0 negative -0.8313u} {
+        regsub -line {^\.param iknee = \S+$} $deck ".param iknee = $current" text
+        spit [file join $::work limiter_knee_$case.sp] $text
+        lassign [run_bench [file join $::work limiter_knee_$case.sp] $cell limiter_knee_${case}_run] status found
+        check {![dict exists $found knee_delta_mv] && ![dict exists $found vgs_lo_mv]} \
+            "a knee current of $current printed [printed $found knee_delta_mv]"
+    }
+    regsub -line {^Db .*$} $cell "" open
+    lassign [run_bench bench/primitives/limiter.sp $open limiter_knee_open] status found
+    check {![dict exists $found knee_delta_mv] && ![dict exists $found vgs_hi_mv]} \
+        "a cell with D2 open printed [printed $found knee_delta_mv]"
+}
+
+test limiter_knee_current_follows_sizing {
+    set deck [slurp bench/primitives/limiter.sp]
+    check {[regexp -line {^\.param iknee = ([0-9.eE+-]+)u$} $deck -> current]} \
+        "bench/primitives/limiter.sp has no .param iknee in uA"
+    set params [sizing_params sizing/params.tcl qosc]
+    check {[dict exists $params knee_ua]} "sizing/params.tcl has no qosc knee_ua"
+    set sized [dict get $params knee_ua]
+    check {[near_pct $current $sized 1]} "the bench's knee current is $current uA, the sizing's $sized uA"
+}
+
+# second method: one kit device of the same W, L and nf at the knee current; a
+# factor of 2 in the current moves Vgs by 25 mV and the standard-threshold nfet
+# by 96 mV, so the two must agree within 2 mV
+test limiter_knee_against_a_single_device {
+    set cell build/netlist/limiter_w4_l0p5_f60.spice
+    check {[file exists $cell]} "$cell is missing (make $cell)"
+    lassign [bench_case bench/primitives/limiter.sp limiter_knee_schematic {} [list $cell]] status output
+    check {$status == 0} "the limiter bench failed: [lindex [split $output \n] end]"
+    set found [figures $output]
+    lassign [bench_case tests/cases/limiter_knee_device.sp limiter_knee_device {} {}] status output
+    check {$status == 0} "limiter_knee_device.sp failed: [lindex [split $output \n] end]"
+    set single [figure [figures $output] knee_vgs_mv limiter_knee_device]
+    foreach name {vgs_lo_mv vgs_hi_mv} {
+        set value [figure $found $name limiter_knee_schematic]
+        check {[near $value $single 2]} "$name = $value at tt, the single device gives $single"
+    }
+}
+
+# the MiM pair: the ideal cell puts 10 fF between the top plates, which the bench
+# must count in both sides, so each side reads 800 fF times (1 +- VALUE / 200)
+test mim_mismatch_known_answer {
+    known_answer mimpair {2 2 -2 -2 0.99 0.99 -0.99 -0.99 1.01 1.01 -1.01 -1.01} mismatch_signed_pct mismatch_pct
+    foreach {value ca cb} {2 808 792 -2 792 808} {
+        lassign [run_bench bench/primitives/mimpair.sp [ideal_cell mimpair $value] mimpair_sides_$value] status found
+        foreach {name expected} [list ca_ff $ca cb_ff $cb] {
+            set measured [figure $found $name mimpair_$value]
+            check {[near_pct $measured $expected 0.1]} "mimpair on $value: $name = $measured, expected $expected"
+        }
+    }
+}
+
+test mim_bench_without_cell_prints_nothing {
+    lassign [run_bench bench/primitives/mimpair.sp "" mimpair_missing] status found
+    check {![dict exists $found mismatch_pct] && ![dict exists $found mismatch_signed_pct]} \
+        "a run with no cell printed [printed $found mismatch_pct]"
+}
+
+# top plate B joined to nothing, which reads no capacitance; with only Cb gone
+# the 10 fF to plate A would still be read as side B
+test mim_bench_open_side_prints_nothing {
+    regsub -all -line {^(Cb|Ctop) .*$} [ideal_cell mimpair 0] "" open
+    lassign [run_bench bench/primitives/mimpair.sp $open mimpair_open] status found
+    check {![dict exists $found mismatch_pct]} "a pair with side B open printed [printed $found mismatch_pct]"
+}
+
+# second method: the kit's cap_mim_m3_1 gives Ca (W + dw)(L + dw) a unit, 2.0 fF/um2
+# and 0.15 um at tt. The bench on the written netlist must agree within 0.5 %, which
+# a factor of 2, a lost unit or L written as W in an oblong unit would break; the
+# formula is the same with W and L exchanged, so a swap is left to netlist_matches_gds
+proc mim_hand_ff {w l units} {
+    return [expr {$units * 2.0 * ($w + 0.15) * ($l + 0.15)}]
+}
+
+test mim_pair_against_the_hand_formula {
+    set chosen [toml_var signoff/primitives.toml mim]
+    set oblong mimcap_w5_l20_u2
+    set path [file join $::work $oblong.spice]
+    lassign [run tclsh layout/write_netlist.tcl $oblong $path] status output
+    check {$status == 0} "$oblong: $output"
+    foreach {cell netlist} [list $chosen build/netlist/$chosen.spice $oblong $path] {
+        check {[file exists $netlist]} "$netlist is missing (make $netlist)"
+        set params [cellname::parse $cell]
+        set expected [mim_hand_ff [dict get $params w] [dict get $params l] [dict get $params units]]
+        lassign [bench_case bench/primitives/mimpair.sp mim_hand_$cell {} [list $netlist] [list $chosen $cell]] status output
+        check {$status == 0} "the mimpair bench on $cell failed: [lindex [split $output \n] end]"
+        set found [figures $output]
+        foreach name {ca_ff cb_ff} {
+            set value [figure $found $name mim_hand_$cell]
+            check {[near_pct $value $expected 0.5]} "$cell: $name = $value at tt, the formula gives $expected"
+        }
+    }
+}
+
+# the worst-corner table, from kept outputs: the worst at tt and at ff_hot, a
+# negative signed figure beside a larger positive one, and outputs that must stop it
+proc mim_table {name args} {
+    set out [file join $::work $name.rst]
+    lassign [run tclsh checks/mim_table.tcl $out --from tests/cases/mim_table {*}$args] status output
+    return [list $status $output $out]
+}
+
+test mim_table_picks_the_worst_corner {
+    lassign [mim_table mim_table_worst mimcap_w5_l5_u1 mimcap_w5_l5_u4] status output out
+    check {$status == 0} "mim_table.tcl failed: $output"
+    set lines [split [slurp $out] \n]
+    foreach {cell expected} {
+        mimcap_w5_l5_u1 {57.1 57.385 0.5 tt}
+        mimcap_w5_l5_u4 {230.2 229.97 0.7 ff_hot}
+    } {
+        set at [lsearch -exact $lines "   * - $cell"]
+        check {$at >= 0} "$out has no row $cell"
+        set cells [lmap line [lrange $lines [expr {$at + 1}] [expr {$at + 4}]] {regsub {^\s*- } $line ""}]
+        check {$cells eq $expected} "$cell: '[join $cells {', '}]', expected '[join $expected {', '}]'"
+    }
+}
+
+test mim_table_refuses_bad_input {
+    foreach {cell message} {
+        mimcap_w10_l10_u1 {no mismatch_pct at ff_cold}
+        mimcap_w10_l10_u4 {no ca_ff at ss_hot}
+        mimcap_w20_l20_u1 {is not a run on the extracted netlist}
+        mimcap_w20_l20_u4 {no such run output}
+    } {
+        lassign [mim_table mim_table_$cell mimcap_w5_l5_u1 $cell] status output out
+        check {$status != 0} "$cell: mim_table.tcl passed"
+        check {[string first $message $output] >= 0} "$cell: expected '$message', got '$output'"
+        check {![file exists $out]} "$cell: a table was written"
+    }
 }
 
 # single devices at a corner
