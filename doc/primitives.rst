@@ -690,7 +690,8 @@ The MiM pair and limiter benches are described in their own sections.
 
 The table below is ``doc/primitives_figures.rst``, written by
 ``checks/spec_table.tcl`` (``make tables``) from ``spec/values.csv`` of the
-RUNREF
+``signoff run signoff/primitives.toml`` in ``.ci/run`` on a clean clone of
+6b92a2f (2026-12-24).
 
 .. include:: primitives_figures.rst
 
