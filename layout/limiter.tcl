@@ -44,15 +44,7 @@ proc limiter::devices {plan} {
 
 proc limiter::netlist {params} {
     set plan [plan $params]
-    set model [cellname::model nfet]
-    set w [format %g [expr {[dict get $plan w] / 1000.0}]]
-    set l [format %g [expr {[dict get $plan l] / 1000.0}]]
-    set text ".subckt [dict get $plan name] [dict get $plan ports]\n"
-    foreach device [devices $plan] {
-        append text "[join $device] $model w=$w l=$l\n"
-    }
-    append text ".ends\n"
-    return $text
+    return [row::netlist $plan [devices $plan]]
 }
 
 proc limiter::draw {params} {

@@ -49,7 +49,7 @@ proc mimcap::order {units} {
             lset order $at A
             lset order [expr {$count - 1 - $at}] B
         }
-        if {[lindex $order 0] ne "A" || abs([centroid $order A] - [centroid $order B]) > 1e-9} {
+        if {[lindex $order 0] ne "A" || abs([arrange::centroid $order A] - [arrange::centroid $order B]) > 1e-9} {
             continue
         }
         set run [longest_run $order]
@@ -59,18 +59,6 @@ proc mimcap::order {units} {
         }
     }
     return $best
-}
-
-proc mimcap::centroid {order letter} {
-    set sum 0.0
-    set count 0
-    for {set i 0} {$i < [llength $order]} {incr i} {
-        if {[lindex $order $i] eq $letter} {
-            set sum [expr {$sum + $i}]
-            incr count
-        }
-    }
-    return [expr {$sum / $count}]
 }
 
 proc mimcap::longest_run {order} {

@@ -351,12 +351,16 @@ proc row::devices {plan} {
     return $lines
 }
 
-proc row::netlist {plan} {
+# devices: the lines of a primitive whose terminals differ from row::devices
+proc row::netlist {plan {devices {}}} {
+    if {![llength $devices]} {
+        set devices [devices $plan]
+    }
     set model [cellname::model [dict get $plan device]]
     set w [format %g [expr {[dict get $plan w] / 1000.0}]]
     set l [format %g [expr {[dict get $plan l] / 1000.0}]]
     set text ".subckt [dict get $plan name] [dict get $plan ports]\n"
-    foreach device [devices $plan] {
+    foreach device $devices {
         append text "[join $device] $model w=$w l=$l\n"
     }
     append text ".ends\n"

@@ -324,7 +324,7 @@ test mim_row_centred_and_point_symmetric {
             check {[llength [lsearch -all $order $letter]] == $units} "$cell: [join $order {}] has not $units units of $letter"
         }
         if {$units > 1} {
-            set offset [expr {[mimcap::centroid $order A] - [mimcap::centroid $order B]}]
+            set offset [expr {[arrange::centroid $order A] - [arrange::centroid $order B]}]
             check {abs($offset) < 1e-9} "$cell: [join $order {}] has its centroids $offset units apart"
         }
         if {$units != 2} {
@@ -1440,7 +1440,7 @@ test excess_table_refuses_missing_tables {
     file delete -force $tree
     file mkdir $tree/sizing $tree/checks $tree/signoff
     foreach path {sizing/size.tcl sizing/blocks.tcl sizing/excess.tcl sizing/corners.tcl sizing/devices.tbl \
-            sizing/ota_char.tbl checks/excess_table.tcl signoff/corners.toml} {
+            sizing/ota_char.tbl checks/excess_table.tcl checks/list_table.tcl signoff/corners.toml} {
         file copy $path $tree/$path
     }
     set out [file join $::work excess_table.rst]

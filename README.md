@@ -44,7 +44,7 @@ The specification names OpenVAF and xschem. This machine serves OpenVAF as the O
 | `layout/` | one Magic Tcl file per primitive, the shared row drawing and the build drivers |
 | `bench/` | ngspice decks per block, `bench/qosc/measure.inc` (the oscillator's shared measurement script), `bench/qosc/growth.inc` (the growth rate of a small start), `bench/qosc/crossings.tcl` (run20 and tune at the crossings of `bench/qosc/crossings.toml`, once outside CI), `bench/run.tcl` (a deck at one corner of `signoff/corners.toml` or of another corners file); `bench/study/` and `bench/ota/study/` hold study decks |
 | `sizing/` | `devices.tcl`, `size.tcl` (with `blocks.tcl`, `excess.tcl` and `loop.tcl`) and `char.tcl`, and the files they generate: `devices.tbl`, `params.tcl`, `params.spice`, `ota_char.tbl`, `limiter.tbl`, `nodecap.tbl` |
-| `checks/` | `rings.py` (the ring check, `make rings`), `spec_table.tcl` and `excess_table.tcl`, which write the figure tables of the documents from signoff's values and from the sizing (`make tables`), and `mim_table.tcl`, which runs the MiM pair bench on every MiM grid cell and writes `doc/mim_table.rst` |
+| `checks/` | `rings.py` (the ring check, `make rings`), `spec_table.tcl` and `excess_table.tcl`, which write the figure tables of the documents from signoff's values and from the sizing (`make tables`), `mim_table.tcl`, which runs the MiM pair bench on every MiM grid cell and writes `doc/mim_table.rst`, and `list_table.tcl`, the list-table writer of the last two |
 | `signoff/` | the three configurations, the locked copies and `pending` |
 | `doc/` | reference manual of the primitives, the transconductor, the blocks around it and the oscillator loop, linearization comparison, design review table |
 | `tests/` | `run.tcl`, `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere), `faults/` (patches) |
