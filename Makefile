@@ -19,7 +19,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := ota ota_unit ota_bias bias limiter vcm qosc
 SCHEMATIC_NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlist schematic sizing tables check test rings signoff clean
+.PHONY: all gds netlist schematic sizing tables check test rings signoff clean excess-groups
 
 all: gds netlist schematic sizing
 
@@ -96,6 +96,7 @@ check: all
 	$(MAKE) test
 	$(MAKE) rings
 	$(MAKE) signoff
+	$(MAKE) excess-groups EXCESS_GROUPS_TABLE=build/excess_groups/table.rst
 
 test: all
 	tclsh tests/run.tcl
@@ -121,6 +122,15 @@ tables:
 	tclsh checks/spec_table.tcl build/signoff/ota/spec/values.csv signoff/ota.toml doc/ota_figures.rst
 	tclsh checks/spec_table.tcl build/signoff/qosc/spec/values.csv signoff/qosc.toml doc/qosc_figures.rst
 	tclsh checks/excess_table.tcl doc/excess_table.rst
+	tclsh checks/lag_table.tcl build/signoff/qosc/spec/lag doc/lag_table.rst
+
+# the sample deviation of the loop's excess by block, against the 30 samples of the
+# last signoff run of qosc; about 9 minutes on one core
+EXCESS_GROUPS_TABLE ?= doc/qosc_excess_groups.rst
+excess-groups: all
+	@test -f build/signoff/qosc/spec/values.csv || { echo "no build/signoff/qosc/spec/values.csv: run signoff on signoff/qosc.toml first" >&2; exit 1; }
+	tclsh bench/qosc/excess_groups.tcl build/signoff/qosc/spec/excess build/excess_groups
+	tclsh checks/excess_groups_sum.tcl build/excess_groups/groups.csv build/signoff/qosc/spec/values.csv --table $(EXCESS_GROUPS_TABLE)
 
 clean:
 	rm -rf build

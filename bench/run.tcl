@@ -1,7 +1,8 @@
 # tclsh bench/run.tcl [--corners FILE] DECK CORNER [NAME=VALUE ...] [CELLS.spice ...]
 # runs a plain ngspice deck at a corner of signoff/corners.toml, or of FILE, with the
-# sign-off tool's model header, in build/bench/DECK/CORNER[_NAME_VALUE...] and prints
-# what it printed
+# sign-off tool's model header, in build/bench/DECK/CORNER[_NAME_VALUE...][_CELL..._CRC]
+# and prints what it printed; CELL are the cell files' names and CRC is a CRC-32 of
+# their full paths
 
 proc stop {message} {
     puts stderr $message
@@ -16,6 +17,7 @@ proc slurp {path} {
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench run_folder.tcl]
 set corners_path [file join $root signoff corners.toml]
 
 if {[lindex $argv 0] eq "--corners"} {
@@ -166,11 +168,7 @@ set lines [split $deck_text \n]
 set text [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
 
 # run folder
-set folder_name $corner
-foreach {name value} $params {
-    append folder_name _${name}_$value
-}
-set folder [file join $root build bench [file rootname [file tail $deck]] $folder_name]
+set folder [run_folder $root $deck $corner $params $cell_files]
 file mkdir $folder
 set handle [open [file join $folder run.sp] w]
 puts -nonewline $handle $text

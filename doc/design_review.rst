@@ -383,8 +383,9 @@ and the status says what was done here.
        passes through the follower, so the follower's offset shifts the
        knees against VCM.
      - Risks thd_i and thd_i_mc.
-     - Open, listed. The knee centre against the mean of out_i is not yet a
-       figure.
+     - Holds. Measured by the rows knee_centre and knee_centre_mc (limit
+       5 mV, ``doc/qosc.rst``): 28.6 mV at ff_hot, 5.9 to 9.8 mV at the
+       other corners and over 5 mV in 21 of 30 samples, listed.
    * - D3
      - With unequal sink and source ratios and equal pair halves, each
        reference amplifier balances only off zero input, by about nUt ln 3.
@@ -529,3 +530,78 @@ run of its own. The status says what was done here.
        the block is not measured.
      - Risks active_current and sleep_current.
      - Open: the sleep bench is not built (listed).
+
+Review of the section on excess and distortion
+----------------------------------------------
+
+The section "Excess and distortion over corners and samples" of
+``shared/architecture.md`` was reviewed by one reviewer who saw only the
+requirements, the plan and the project at commit a751d71
+(``shared/design-review.md``, X1 to X5). This project's issue on loop
+distortion, lag and excess built the benches that trace each case to its
+cause; it changes no size of the circuit, so the fixes of the plan stay for
+the issue on loop closure. The runs named below are on the schematic
+netlists of commit d2a29a8 with this issue's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 20 33
+
+   * - ID
+     - Case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - X1
+     - A fixed lead (a MiM from the driven input to the opposite folding
+       node) moves the excess by the constant -2 Cz/C at every corner, so
+       it centres the excess and the quadrature error but narrows neither.
+     - Blocks thd_i at ff if relied on.
+     - A lead that narrows the spread takes its time constant from a device
+       biased like the pole's device, shown at five corners.
+     - No lead is tried in this issue. ``bench/qosc/lag.sp`` gives the
+       shares that such a lead would have to track at five corners: the top
+       mirror's node x (2.0 to 3.8 deg for both transconductors) and the
+       folding nodes (2.1 to 4.0 deg) carry the spread, the tail nodes'
+       lead of about 4 deg does not move (``doc/qosc.rst``, "Lag by pole
+       and device").
+   * - X2
+     - The sample deviation of the excess (0.027 at the 20 MHz bias, 0.053
+       at the bottom) is as large as the corner spread.
+     - Blocks thd_i_mc and loop_excess_mc.
+     - The budget is the corner spread plus 4.2 sample deviations, broken
+       down by block.
+     - ``bench/qosc/excess_groups.sp`` with ``bench/qosc/excess_groups.tcl``
+       and the check ``checks/excess_groups_sum.tcl`` (``doc/qosc.rst``,
+       "Sample deviation of the excess by block").
+   * - X3
+     - The small-signal loop frequency at the top current is short at
+       ss_hot before any remedy.
+     - Blocks tuning_high at ss_hot.
+     - The top current is sized from the loop bench for 42 MHz at every
+       corner.
+     - Row loop_top_frequency (``bench/qosc/excess.sp``, 42 MHz or more):
+       37.3 MHz at ss_hot and 40.4 MHz at ss_cold, listed; 45.9 to
+       59.6 MHz elsewhere.
+   * - X4
+     - Halving the NMOS cascodes raised f_z but hardly narrowed the lag
+       spread, so the extra lag at ff_hot is not in the folding node alone.
+     - Degrades margin.
+     - The breakdown by pole and device first, then the top mirror and
+       PMOS cascodes out of triode at the ff corners.
+     - ``bench/qosc/lag.sp`` at five corners: at each corner's own 20 MHz
+       bias the loop lags 2.92 to 9.30 deg and a lone transconductor on the
+       same bias lines predicts 3.09 to 9.33 deg, so no lag beyond the
+       transconductors' own is left. Of the 6.38 deg between ss_cold and
+       ff_hot, the top mirror gives 2.39 deg and the folding nodes 1.89 deg.
+       Q1, the diode side's PMOS cascode, is 119 mV into triode at ff_hot
+       and adds 1.13 deg; it is also the source of the transconductor's
+       systematic offset there.
+   * - X5
+     - The lag column mixed sweep points.
+     - Minor.
+     - Every corner at the same kind of bias, with its loop frequency and
+       the lag predicted from f_z.
+     - The lag table of ``doc/qosc.rst`` (``checks/lag_table.tcl``) gives
+       every corner at its own small-signal 20 MHz bias and at the top, with
+       the loop frequency, f_z and 2 atan(f_loop/f_z).

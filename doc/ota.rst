@@ -182,9 +182,20 @@ Definitions
 
 Every bench first finds the ibias at which the slope of the output current
 against the input, with the output held at VCM = 0.425 V, equals 2 pi fosc x
-1 pF (``bench/ota/search.inc`` on the circuit of ``bench/ota/held.inc``,
-bisection in log ibias from 0.2 to 100 uA). A
-bench whose target gm is not reached at 100 uA prints an error and no figure.
+1 pF (``bench/ota/search.inc`` on the circuit of ``bench/ota/held.inc``). The
+search steps up through 49 points spaced evenly in log ibias from 0.2 uA to
+100 uA, or to the deck's ``search_ceiling``, and bisects in log ibias between
+the last point below the target and the first point at or above it. The bias
+found is on the rising side of gm even where gm peaks below the ceiling and
+falls again. This is the case at ss_cold, where the highest gm of the scan is
+314 uS at 31 uA. That figure is from the error line of ``tclsh bench/run.tcl
+bench/ota/gm.sp ss_cold fosc=52 build/netlist/ota.spice
+build/netlist/ota_bias.spice`` on the schematic netlists of commit d2a29a8.
+
+A bench prints an error and no figure when no point of the scan reaches the
+target, or when gm is already above it at 0.2 uA. The points are 13.8 % apart
+up to 100 uA, so a target just under a narrow peak that lies between two
+points is reported as unreachable.
 
 .. list-table::
    :header-rows: 1

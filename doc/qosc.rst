@@ -160,6 +160,12 @@ after each transient (``source``, as an ngspice command script).
        leading I by 90 degrees gives 180
    * - thd_i_pct, thd_q_pct
      - THD of the same ``fourier`` (harmonics 2 to 9, grid of 2048 points)
+   * - thd_i_even_pct, thd_q_even_pct
+     - the even orders of the same ``fourier``: the root sum square of
+       harmonics 2, 4, 6 and 8 over the fundamental, in percent
+   * - thd_i_odd_pct, thd_q_odd_pct
+     - the odd orders, harmonics 3, 5, 7 and 9 in the same way. The squares
+       of the two parts add up to the square of THD
    * - startup_us
      - from the ``en`` edge to the later of two instants: the first
        half-cycle peak of ``out_i`` from which on every peak lies within 10 %
@@ -171,6 +177,13 @@ after each transient (``source``, as an ngspice command script).
      - peak-to-peak over the last ten periods
    * - trim_ibias_ua, trim_steps
      - the trimmed bias and the number of trim steps
+   * - knee_centre_signed_mv
+     - only where ``meas_knees`` names the upper and the lower knee node:
+       the mean of the two knees less the mean of ``out_i``, both over the
+       last ten periods, positive when the centre lies above ``out_i``
+       (section "Knee centre")
+   * - knee_centre_mv
+     - its magnitude
 
 ``bench/qosc/excess.sp`` measures the loop's own net excess without a
 transient. It shares with ``bench/qosc/nodecap.sp`` the oscillator with both
@@ -491,6 +504,438 @@ phase lag spread cut by about half (omega_z of gm1 and gm2 at ff_hot from
 about 260 to 460 MHz or more), the knees centred on the mean of ``out_i``
 rather than on VCM, or the amplitude loop planned for the next release.
 
+THD by order
+------------
+
+The two diodes of the limiter clip ``out_i`` alike at both knees only when
+the knees are centred on the mean of ``out_i``. An offset of the node
+against the knees, or the body effect of D2 (design review D1), makes the
+clipping uneven and adds even harmonics to the odd ones of the clipping
+itself. ``measure.inc`` therefore splits THD of each node into its even
+orders (harmonics 2, 4, 6 and 8) and its odd orders (3, 5, 7 and 9), taken
+from the same ``fourier`` as THD. The stretch rows thd_i_even, thd_i_odd,
+thd_q_even and thd_q_odd, and the same rows with ``_mc`` in the 30 samples,
+carry no limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Most
+     - Where
+   * - thd_i_even
+     - 6.52 %
+     - ff_hot; ff_cold 3.04 %, 1.54 to 1.97 % elsewhere
+   * - thd_i_odd
+     - 2.85 %
+     - ff_cold; 1.30 to 2.17 % elsewhere
+   * - thd_q_even
+     - 6.19 %
+     - ff_hot; ff_cold 2.64 %, 0.68 to 1.89 % elsewhere
+   * - thd_q_odd
+     - 1.98 %
+     - ff_cold; ff_hot 1.83 %, 0.41 to 0.73 % elsewhere
+   * - thd_i_even_mc
+     - 4.24 %
+     - sample 12; 0.57 % the least
+   * - thd_i_odd_mc
+     - 2.73 %
+     - sample 5; 0.58 % the least
+   * - thd_q_even_mc
+     - 1.84 %
+     - sample 25; 0.24 % the least
+   * - thd_q_odd_mc
+     - 1.48 %
+     - sample 13; 0.23 % the least
+
+At ff_hot the even orders make most of the distortion of both nodes. Q,
+which the limiter does not clip, carries as much of them as I, and
+``shared/architecture.md`` (section "Excess and distortion over corners and
+samples") places that source in the transconductors. Over the 30 samples
+the even part of I rises with the magnitude of the knee centre (section
+"Knee centre"), with a correlation of 0.75 and about 0.08 % per mV, and the
+odd part does not (correlation -0.40).
+
+The split was compared at ff_hot, where the two parts differ most, with a
+least-squares fit of the same waveform. A copy of ``run20.sp`` that also
+writes ``out_i`` and ``out_q`` to a raw file was run by ``signoff sim`` at
+ff_hot on the same netlists, with the same trim (9.48 uA) and the same
+figures as the run below. A Python script with numpy interpolated each node
+linearly onto 200 000 points over the last ten periods that ``measure.inc``
+takes, and fitted a constant, the fundamental at the measured 20.0034 MHz
+and harmonics 2 to 9. A fit on the simulator's own time points differs from
+it by 0.002 points or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - ``fourier``, last period
+     - Fit, last ten periods
+   * - I, even
+     - 6.5207 %
+     - 6.5209 %
+   * - I, odd
+     - 1.9024 %
+     - 1.9025 %
+   * - Q, even
+     - 6.1936 %
+     - 6.1938 %
+   * - Q, odd
+     - 1.8317 %
+     - 1.8318 %
+
+The two methods agree within 0.0003 points, and the even and odd parts lie
+4.6 points apart, so a swapped order or a harmonic counted in the wrong part
+cannot pass. In the fit the second and third harmonics of I are 6.49 % and
+1.89 %. The test ``measure_thd_split`` holds the split on ideal waveforms
+(3 % second and 1 % third harmonic, the opposite on the other node, and
+harmonics 4, 7, 8 and 9) within 0.01 points, and the fault
+``thd_split_swapped`` swaps the two parts.
+
+Knee centre
+-----------
+
+A knee is the level of ``out_i`` at which its diode carries the knee
+current. D1 and its replica XRL are the same device (nfet_01v8_lvt, W/L =
+240/0.5, 60 fingers) with the source on ``vref_l`` and the body on vss.
+XRL has its gate and drain on node ``a`` and carries the knee current of
+XKL, so D1 carries the knee current when ``out_i`` equals v(a). D2 and its
+replica XRH have their gates and drains on ``vref_h``. XRH carries the knee
+current of XKH through the mirror XMD and XMS and has its source on node
+``s``, so D2 carries it when ``out_i`` equals v(s). For its measured run
+``run20.sp`` sets ``meas_knees`` to ``xdut.xlim.a`` and ``xdut.xlim.s``, and
+``measure.inc`` prints the mean of the two knees less the mean of ``out_i``
+over its last ten periods (knee_centre_signed_mv) and its magnitude
+(knee_centre_mv, rows knee_centre and knee_centre_mc).
+
+This reading holds at DC and, for the means, in the running loop, but not at
+every instant. At 20 MHz the replicas follow the ripple of their references
+only in part: at ff_hot ``vref_l`` spans 28.0 mVpp over the last ten periods
+and v(a) - v(vref_l) 12.4 mVpp, ``vref_h`` 38.3 mVpp and v(vref_h) - v(s)
+11.1 mVpp. A replica carries the knee current on average, so the mean of its
+gate-source voltage lies under that of the knee by n U_T ln I0(V / n U_T)
+for a ripple of V peak, about 0.2 mV for 6 mV at ff_hot (n of about 1.4, U_T
+of 30.9 mV). The means of v(a) and v(s) are therefore the means of the two
+knees to within that. In the samples the mismatch of each diode to its
+replica, and of XMD to XMS, enters the figure and is not separated here.
+
+The other benches and the tests' ideal loops leave ``meas_knees`` unset and
+have no knee figure. Where it is set, a name that is not a node of the run,
+a count of names other than two, or an upper knee below the lower one gives
+an ``error: measure.inc:`` line and no knee figure, and ``run20.sp`` says
+that it prints none, so the rows fail.
+
+The limit comes from the two reviews. In the third review (D2) THD of I
+moves by 0.8 to 1.7 points when both knees shift by 10 to 20 mV against the
+mean of ``out_i``. Read in pairs (0.8 points at 10 mV, 1.7 at 20 mV) as a
+straight line, that is at most 0.085 points per mV. In the fourth review's
+loop (E2) offsets of 10.8 and 21.6 mV raised THD of I from 2.07 % to 2.66
+and 3.71 %. Both points fit an even-order part that grows in proportion to
+the offset and adds in quadrature to the centred THD: sqrt(2.66^2 - 2.07^2)
+= 1.67 % at 10.8 mV and sqrt(3.71^2 - 2.07^2) = 3.08 % at 21.6 mV, 0.155 and
+0.143 % per mV. The design aims at 2.5 % on the schematic
+(``shared/architecture.md``, section "Excess and distortion over corners and
+samples") against the 3 % limit of thd_i. The whole margin of 0.5 points
+would allow 0.5 / 0.085 = 5.9 mV by the straight line and sqrt(3^2 - 2.5^2)
+/ 0.155 = 10.7 mV in quadrature. Both rows take 5 mV, the third review's
+proposal, under both readings. At 5 mV a loop of 2.5 % reaches 2.93 % by the
+straight line and 2.62 % in quadrature. The rows are project rows and may
+only be tightened.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - knee_centre
+     - 5 mV
+     - 28.6 mV (missed)
+     - ff_hot; ff_cold 9.8 mV, tt 9.5 mV, ss_hot 7.8 mV, ss_cold 5.9 mV
+       (the centre under the mean of ``out_i``)
+   * - knee_centre_mc
+     - 5 mV
+     - 36.6 mV (missed, 21 of 30 samples over)
+     - tt, sample 16; 0.60 mV the least
+
+The centre lies above the mean of ``out_i`` at every corner but ss_cold. At
+ff_hot the mean of ``out_i`` is 441.9 mV, 18.9 mV under VCM (460.9 mV), and
+the centre of the knees 470.5 mV, 9.6 mV above VCM. In the samples the
+signed figure has a mean of +11.7 mV and a sigma of 11.9 mV, close to the
+one-sigma offset of gm1 of 10.8 mV in the fourth review (E2). Both rows
+are listed in ``signoff/pending``. Replicas referred to a low-passed
+``out_i`` (E2) are not tried. The tests ``measure_knee_centre_both_orders``,
+``measure_knee_centre_at_the_limit`` (0.1 mV on either side of the row's
+limit as read from ``signoff/qosc.toml``),
+``measure_knee_centre_refuses_bad_input`` and ``run20_knee_centre`` hold
+the figure on stand-in knee nodes, and the faults ``knee_centre_sign`` and
+``knee_centre_window`` flip its sign and take the means from ``meas_start``.
+
+The rows of both sections are from ``signoff run build/try/h2.toml --only
+spec``, a copy of ``signoff/qosc.toml`` with only the run20 bench and these
+rows, on the schematic netlists of the working tree at commit d2a29a8 with
+this measurement. It gave every run20 row of the locked specification as
+before (thd_i 6.79 % at ff_hot, thd_i_mc 4.84 % at sample 12). The ripple,
+the means at ff_hot and the waveform of the fit are from the copy of
+``run20.sp`` with probes and a ``write`` of the section above.
+
+Lag by pole and device
+----------------------
+
+``bench/qosc/lag.sp`` holds both nodes at VCM as ``bench/qosc/excess.sp``
+does and finds each corner's own 20 MHz bias by secant steps on the
+small-signal loop frequency, to within 0.1 %. It then measures that point
+and the top of the sweep. Its 20 MHz bias lies 0.5 to 1.8 uA under the bias
+that ``run20.sp`` trims, because the limit cycle runs a few percent below
+the small-signal frequency (row predicted_frequency). At each point it
+prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - lag_deg, lag_gm1_deg, lag_gm2_deg
+     - the phase lag of the product of the two transadmittances at the loop
+       frequency, and that of gm1 and gm2 each against its own phase at
+       10 kHz
+   * - fz_lone_mhz, lag_predicted_deg
+     - f_z of a lone transconductor, a copy of ``ota`` on the loop's own
+       bias lines with its inputs on ideal sources and its output held, from
+       its lag at the loop frequency, and 2 atan(f_loop/f_z)
+   * - node_cap_gmNP, node_lag_gmNP
+     - the capacitance of pole P of gm N from the operating point (every
+       device terminal on the node with its overlap and junction
+       capacitance, a pair device's source and body together), and that
+       capacitance times the lag's sensitivity to 2 fF more on the node
+   * - node_cut_gmNP
+     - the same share a second way, the lag lost when a negative capacitor
+       cancels the node's capacitance
+   * - lag_tails_deg, lag_folding_deg, lag_mirror_deg, lag_output_deg,
+       lag_rest_deg
+     - the shares of the tail nodes (sa, sb), the folding nodes (fa, fb), the
+       top mirror (x, y1), the output-side cascode node (y2) of both
+       transconductors, and the lag less these
+   * - device_lag_gmN_D
+     - device D's terminal capacitances times the sensitivities of their
+       nodes
+   * - triode_gmN_D, triode_least_mv
+     - Vds - Vdsat of every device of gm1 and gm2 (magnitudes for the
+       pfets), and the least, whose device the log names
+   * - cap_i_*_ff, cap_q_*_ff
+     - the capacitance of each node by its loads: a copy of each load (the
+       limiter, the input and the output of a transconductor, one gm3 unit,
+       one gm4 unit, a hold device and each MiM) sits on its own source at
+       VCM on the loop's bias lines, all are driven at once, and the
+       imaginary part of each current over omega is the load's capacitance;
+       the parts and the whole node (cap_i_ff, cap_q_ff) are printed
+
+The rest holds the lag that a capacitance to ground cannot reach, that is
+capacitance between two moving nodes, such as the input pair's gate-source
+capacitance from the driven input to its tail node. The test
+``lag_bench_parts_and_second_ways`` holds the loads of each node to the whole
+within 1 %, the MiM to the kit's 2 fF/um2 on (W + 0.15 um)(L + 0.15 um)
+within 1 %, each pole's two shares within 0.03 deg or 10 %, and the loop's
+lag to the prediction within 0.5 deg, at tt.
+
+The tables below are from ``signoff sim signoff/qosc.toml lag --schematic``
+on the schematic netlists of commit d2a29a8 with this bench, written by
+``checks/lag_table.tcl`` (``make tables``).
+
+.. include:: lag_table.rst
+
+At the 20 MHz point the loop lags 2.92 deg (ss_cold) to 9.30 deg (ff_hot),
+and 2 atan(f_loop/f_z) of the lone transconductor at the same bias gives
+3.09 to 9.33 deg. The lag in the loop is therefore the transconductors' own,
+and VCM and the other loads add none of it. The 2.3 deg at ff_hot that the
+architecture's table leaves unexplained came from an f_z taken at the
+transconductor bench's own bias. On the loop's bias lines the lone
+transconductor has f_z = 245 MHz at ff_hot against 741 MHz at ss_cold.
+
+The spread of 6.38 deg between ss_cold and ff_hot splits into 2.39 deg from
+the top mirror, 1.89 deg from the folding nodes, 1.91 deg of rest, 0.28 deg
+from the output-side cascode node and -0.10 deg from the tail nodes. By
+device, Q1 (the PMOS cascode on the mirror's diode side) adds 1.13 deg, the
+NMOS cascodes C1 and C2 1.52 deg and the mirror devices M1 and M2 0.87 deg.
+The tail nodes of the doublet lead by about 4 deg at every corner and do
+not set the spread.
+
+At ff_hot Q1 is in triode at the 20 MHz bias (Vds - Vdsat of -119 mV) and
+M1 sits at -2 mV, while M2 on the output side keeps 81 mV. The two sides
+of the mirror then see different drain voltages, which gives the
+transconductor its systematic offset at ff_hot (-16.5 mV at 20 MHz,
+``doc/ota.rst``), and Q1's capacitance on the gate node x grows (its share
+rises from 0.01 deg to 1.14 deg). No device of any other corner is under
+25 mV at the 20 MHz point. At the top of the sweep C1 is in triode at
+ss_cold (-24 mV) with M1 and M2 (-8 and -20 mV), M1 and M2 keep only 3 to
+6 mV at ss_hot, and at ff_hot Q1 is at -177 mV.
+
+The I node holds 1000 fF at tt: 355 fF of MiM, 530 fF of limiter, 33 fF
+of the three gm3 units, 23 fF of gm2's output, 17 fF of gm1's input, 50 fF
+of load and 0.5 fF of hold. The gm4 units read -8 fF, because the lag of
+their transconductance adds a negative imaginary part. At the ff corners
+the gm3 and gm4 units read 37 to 47 and -12 to -16 fF as their lag grows.
+
+Top of the sweep in the loop
+----------------------------
+
+``bench/qosc/excess.sp`` also prints ``loop_top_mhz``, the small-signal loop
+frequency at the top of the sweep (26.5 uA), for the project row
+loop_top_frequency. It must reach 42 MHz at every corner so that the limit
+cycle, which runs a few percent lower, still reaches the 40 MHz of
+tuning_high (design review X3). The row misses at ss_hot (37.3 MHz) and
+ss_cold (40.4 MHz) and is met at tt (46.1 MHz), ff_hot (45.9 MHz) and
+ff_cold (59.6 MHz), by ``signoff run signoff/qosc.toml --only spec`` on the
+schematic netlists of commit d2a29a8; it is listed in ``signoff/pending``.
+
+Sample deviation of the excess by block
+---------------------------------------
+
+In the 30 samples at tt the loop's excess (row loop_excess_mc) has a
+standard deviation of 0.053 at the bottom of the sweep and 0.027 at the tt
+20 MHz bias. ``bench/qosc/excess_groups.sp`` breaks it down by block: gm1,
+gm2, the three gm3 units, the two gm4 units, the limiter, the VCM reference,
+the bias block, the hold devices HI and HQ, and the loop's MiM capacitors C1
+and C2. The bench holds both nodes at VCM and finds the excess as
+``excess.sp`` does (``bench/qosc/excess_root.inc``), at the bottom (2.2 uA)
+and at the tt 20 MHz bias (8.31 uA). ``bench/qosc/excess_groups.tcl`` flattens
+the netlists, writes the moves for the bench, runs it and sums the result.
+
+The models that signoff and ``bench/run.tcl`` include
+(``libs.tech/combined/continuous``) give each nfet_01v8_lvt and
+pfet_01v8_lvt its mismatch as one instance parameter, delvto = A / sqrt(L W
+mult) with L and W in um, where A is 5.456 mV um for the nfet and 10.89 mV um
+for the pfet. Their oxide term (deltox) is commented out, so these models
+carry no toxe mismatch. The per-bin slopes and the toxe term of
+``libs.ref/sky130_fd_pr/spice/sky130_fd_pr__{n,p}fet_01v8_lvt.pm3.spice``
+are in files that the combined models do not include. The xhigh_po
+resistors of the VCM divider vary their body by 4.64 % / sqrt(W L) and the
+MiM capacitors their area capacitance by 0.47 % / sqrt(W L). The heads of a
+resistor (6.3 % / sqrt(W) of about 110 ohm each) move it by less than 0.5 %
+of its body's variation and are left out. The driver reads these constants
+from the PDK and stops if the transistor models carry any other live
+mismatch term.
+
+Each term is moved by one sigma either way, one at a time: delvto and the
+MiM capacitance by ``alter``, a resistor body by a current source across it
+of minus sigma times its own current, which is the change of current that a
+relative change of sigma makes. Each move runs two passes from the nominal
+loop frequency (``bench/qosc/excess_step.inc``). A term that moves the excess
+by c for one sigma, with a curvature q = (eps(+1) + eps(-1)) / 2 - eps(0),
+adds c^2 + 2 q^2 to the variance, because z and z^2 - 1 of a normal draw are
+uncorrelated and z^2 has a variance of 2. The groups add in quadrature. The
+curvature matters at the bottom of the sweep only, where it raises gm3 from
+0.036 to 0.040 and gm4 from 0.028 to 0.031.
+
+The test ``excess_groups_delvto_is_threshold`` holds the reading of delvto
+(``tests/cases/delvto_shift.sp``, W/L = 4/0.5 um with 0.6 V on gate and
+drain, at tt). 10 mV of delvto lowers the nfet's current by 0.99 times as
+much as 10 mV less on its gate, and raises the pfet's current by 0.83 times
+as much as 10 mV more of source-gate voltage. Positive delvto therefore
+raises the threshold of the nfet and lowers the magnitude of the pfet's. The
+kit's samples draw this same parameter, so the bench moves exactly what the
+samples vary.
+
+Two further runs check the sum. The driver runs a Monte Carlo of the
+largest group with draws of its own (40 draws of delvto per device from
+Tcl's generator with seed 1) and compares its deviation with the sum of
+squares and with the first-order and second-order predictions of the same
+draws. It also reads the kit's draws of signoff's own samples: the run
+folders of loop_excess_mc hold each sample's deck, and that deck with a
+control block in front of its own that prints every term gives the draws of
+the sample, while the same deck with ``MC_MM_SWITCH`` at 0 gives the nominal
+values. The sensitivities then predict the excess of each of the 30 samples
+and each group's part of it; the deviation of that part over the samples is
+the column "in the samples".
+
+``checks/excess_groups_sum.tcl`` compares the root-sum-square of the groups
+with the deviation of loop_excess_mc in signoff's ``values.csv``. It fails
+when the ratio of the two lies outside exp(-x) to exp(x), with x = 2 /
+sqrt(2 (N - 1)) + 0.10 for N samples, 0.696 to 1.437 for 30. Two relative standard errors of a sample
+deviation (13 % each for 30 samples) hold it about 95 % of the time, and 0.10
+covers the second-order model, whose sum of squares lies within 5 % of the
+Monte Carlo for gm3 at both points. The check also stops when the bench's
+nominal excess differs from signoff's loop_excess at tt by more than 1e-4, so
+that a breakdown of other netlists cannot pass. ``make excess-groups`` runs
+the driver and the check after a signoff run of ``signoff/qosc.toml`` and
+writes the tables below into ``doc/qosc_excess_groups.rst``. It takes about
+9 minutes on one core (6.5 for the moves, 1 for the Monte Carlo and 1.5 for
+the samples). ``make check`` runs it after signoff, with the tables written
+under ``build/excess_groups``. The tests
+``excess_groups_sum_*`` hold the check on made-up groups and samples, and
+the fault ``excess_groups_linear_sum`` adds the groups linearly.
+
+The tables are from ``tclsh bench/qosc/excess_groups.tcl
+build/signoff/h3/spec/excess`` on the schematic netlists of the working tree
+at commit d2a29a8 with this bench, and from ``signoff run build/try/h3.toml
+--only spec``, a copy of ``signoff/qosc.toml`` with the excess bench and its
+rows only, whose loop_excess_mc equals that of ``doc/qosc_figures.rst`` in
+every digit printed there.
+
+.. include:: qosc_excess_groups.rst
+
+The groups add up to 0.052 at the bottom against 0.053 for the 30 samples,
+and to 0.024 at the 20 MHz bias against 0.027. Applied to the kit's draws
+of those 30 samples, the same sensitivities give a deviation of 0.053 and
+0.027. The ratio of 0.90 at the 20 MHz bias therefore comes from the 30
+draws, which spread 11 % more than the expected value, and not from the
+model.
+
+gm3 and gm4 make 83 % of the variance at the 20 MHz bias and 94 % at the
+bottom, so the units set the sample deviation. At the 20 MHz bias the
+leading devices of each unit are the top mirror pair XM1 and XM2 (0.42/0.35
+um, at the 0.42 um floor, 28.4 mV), about 0.005 per sigma each, and the
+narrow device XA2 of the input doublet (0.54/0.35 um, 25.1 mV), 0.004 per
+sigma. At the bottom the sinks XS1 and XS2 (1.075/1 um, 5.3 mV) lead with
+0.007 to 0.011 per sigma and a curvature of about half of that, level with
+XM1 and XM2 at 0.009 to 0.010. The bias block comes third (0.008 at 20 MHz,
+11 %). XNP, which mirrors ``ibias`` into the diode XPD that sets ``vbp``,
+gives 80 % of its variance and XPD most of the rest. gm1, gm2 and the
+limiter give 0.003 to 0.006 each, VCM about 0.001, and the hold devices and
+the MiM capacitors under 2e-5.
+
+The units' devices are the smallest of the loop, which is the case for the
+remedy of gm3 and gm4 units with more area at the same current
+(``shared/architecture.md``, section "Excess and distortion over corners and
+samples").
+
+Causes of the lag spread, the second harmonic and the sample spread
+--------------------------------------------------------------------
+
+The runs of the sections above trace the three misses of the loop to their
+causes. No size of the circuit was changed for them.
+
+The lag spread is the transconductors' own. At each corner's 20 MHz bias the
+loop's lag equals twice that of a lone transconductor on the same bias lines
+within 0.17 deg (``bench/qosc/lag.sp``, section "Lag by pole and device").
+Of the 6.38 deg between ss_cold and ff_hot, the top mirror gives 2.39 deg,
+led by Q1, the PMOS cascode of the diode side, which is 119 mV into triode
+at ff_hot, and by the mirror devices M1 and M2. The folding nodes give
+1.89 deg through the NMOS cascodes C1 and C2, and 1.91 deg is capacitance
+between moving nodes. The tail nodes lead by about 4 deg at every corner and
+add nothing to the spread.
+
+At ff_hot the even orders make 6.52 % of THD on I and 6.19 % on Q, against
+1.5 to 2.0 % on I and 0.7 to 1.9 % on Q at tt and the ss corners (section
+"THD by order"). Q is not clipped, and gm1's integration passes on only half
+of I's second harmonic (the k-th harmonic of a current is divided by k on
+the capacitor), about 3.3 % of the 6.2 %, so gm1 itself makes the rest. At
+the same corner the mirror's two sides sit at -119 mV (Q1) and -2 mV (M1)
+against 81 mV (M2) from triode, which is the transconductor's systematic
+offset of -16.5 mV at 20 MHz. The limiter adds its share on I through the
+knee centre, 28.6 mV at ff_hot. Over the 30 samples the even part of I grows
+by about 0.08 % per mV of knee centre, which would put about 2.3 points of
+the 6.5 % on the knees. The transconductors' mirror at ff_hot is therefore
+the first source of the second harmonic, and the knee centre the second.
+
+The sample deviation of the excess comes from the gm3 and gm4 units, 83 % of
+the variance at the 20 MHz bias and 94 % at the bottom of the sweep (section
+"Sample deviation of the excess by block"). Their top mirror pair XM1 and
+XM2 at the 0.42 um floor, the narrow input device XA2 and, at the bottom,
+the sinks XS1 and XS2 lead, and the bias block's XNP comes next.
+
 Known weaknesses
 ----------------
 
@@ -515,3 +960,21 @@ Known weaknesses
 - The unit's clamped devices make gm3 and gm4 carry a little more gm per
   unit than the ratio says (0.121 of gm1 for a 0.106 unit in attempt 0).
 - C2 is sized from the I node's capacitance at rest.
+- knee_centre misses at every corner (28.6 mV at ff_hot) and knee_centre_mc
+  in 21 of 30 samples against 5 mV, because the knees sit near VCM and the
+  mean of ``out_i`` at VCM plus the offset of gm1 (listed).
+- The replica nodes give the knees in the mean, not at every instant, and
+  the mismatch of each diode to its replica enters knee_centre_mc. An
+  extracted limiter must keep the nets ``a`` and ``s`` reachable as
+  ``xdut.xlim.a`` and ``xdut.xlim.s``, or run20 prints no knee figure.
+- ``bench/qosc/lag.sp`` takes each corner's 20 MHz bias from the
+  small-signal loop frequency, 0.5 to 1.8 uA under run20's trim, and runs
+  at the five corners only, not in the samples. Its rest of 2.5 to 5.2 deg
+  (capacitance between moving nodes) is not split by device.
+- The least-squares fit that checked the THD split at ff_hot was a one-off
+  script on a probe copy of ``run20.sp``; neither is in the repository.
+- At the bottom of the sweep the excess is far from linear in the units'
+  devices. The breakdown by block gives the shares of the variance there,
+  but it misses single samples by 0.032 rms (0.004 at the 20 MHz bias), and
+  the gm3 Monte Carlo's mean lies 0.022 under the nominal against 0.036 from
+  the curvatures. The breakdown covers tt and the schematic only.

@@ -741,6 +741,64 @@ test device_runner_refuses_bad_input {
     }
 }
 
+# two runs at once of one deck and corner, with cell files of one name in two folders
+test bench_runs_apart_by_cell_file {
+    set runs [file join $::root build bench run_folder_deck]
+    file delete -force $runs
+    set cells [dict create low tests/cases/run_folder_low/divider.spice high tests/cases/run_folder_high/divider.spice]
+    set channels {}
+    dict for {side path} $cells {
+        lappend channels $side [open "|tclsh bench/run.tcl tests/cases/run_folder_deck.sp tt $path 2>@1"]
+    }
+    foreach {side channel} $channels {
+        set output($side) [read $channel]
+        set status($side) [catch {close $channel} message($side)]
+        spit [file join $::work run_folder_$side.out] $output($side)
+    }
+
+    foreach {side ratio} {low 0.25 high 0.75} {
+        check {!$status($side)} "$side: bench/run.tcl failed: $message($side)"
+        set value [figure [figures $output($side)] ratio run_folder_$side]
+        check {[near $value $ratio 1e-6]} "$side: ratio = $value, expected $ratio"
+    }
+
+    set folders [lsort [glob -nocomplain -type d -directory $runs *]]
+    check {[llength $folders] == 2} "two runs left [llength $folders] run folders: $folders"
+    set included {}
+    foreach folder $folders {
+        set run [file join $folder run.sp]
+        check {[file isfile $run]} "$folder has no run.sp"
+        set lines [regexp -all -inline -line {^\.include .*/divider\.spice$} [slurp $run]]
+        check {[llength $lines] == 1} "$run includes [llength $lines] divider cell files"
+        dict for {side path} $cells {
+            if {[lindex $lines 0] eq ".include [file normalize $path]"} {
+                lappend included $side
+            }
+        }
+    }
+    check {[lsort $included] eq {high low}} "the run folders include the cell files of '$included', expected low and high"
+}
+
+# two cell files of 200-character names would make a run folder name past 255 bytes
+test bench_run_folder_long_cell_names {
+    set runs [file join $::root build bench run_folder_deck]
+    file delete -force $runs
+    set long [string repeat d 199]
+    set first [file join $::work ${long}1.spice]
+    set second [file join $::work ${long}2.spice]
+    file copy -force tests/cases/run_folder_low/divider.spice $first
+    spit $second "* no subcircuit\n"
+    lassign [run tclsh bench/run.tcl tests/cases/run_folder_deck.sp tt $first $second] status output
+    spit [file join $::work run_folder_long.out] $output
+    check {$status == 0} "bench/run.tcl failed: [lindex [split $output \n] end]"
+    set value [figure [figures $output] ratio run_folder_long]
+    check {[near $value 0.25 1e-6]} "ratio = $value, expected 0.25"
+    set folders [glob -nocomplain -type d -directory $runs *]
+    check {[llength $folders] == 1} "one run left [llength $folders] run folders"
+    set name [file tail [lindex $folders 0]]
+    check {[regexp {^tt_d{119}_[0-9a-f]{8}$} $name]} "run folder $name is not tt, 119 characters of the names and a checksum"
+}
+
 # transconductor benches
 
 # a cell file from tests/cases with its placeholders filled, named .spice for bench/run.tcl
@@ -859,6 +917,53 @@ test ota_search_without_bias_fails {
     lassign [ideal_bench gm gm_ideal_f158 158 ota_ideal {@OFFSET@ 0 @RO@ 200k}] found
     set value [figure $found gm_us gm_ideal_f158]
     check {[near_pct $value [gm_target_us 158] 0.5]} "gm_ideal_f158: gm_us = $value, expected [gm_target_us 158]"
+}
+
+# a found bias and its gm, against the expected bias within 0.1 % and below a bound
+proc check_search {case found expected bound} {
+    set value [figure $found ibias_ua $case]
+    check {[near_pct $value $expected 0.1]} "$case: ibias_ua = $value, expected $expected within 0.1 %"
+    check {$value < $bound} "$case: ibias_ua = $value is not below $bound uA"
+    set value [figure $found gm_us $case]
+    set target [gm_target_us [figure $found fosc_mhz $case]]
+    check {[near_pct $value $target 0.5]} "$case: gm_us = $value, expected $target within 0.5 %"
+}
+
+proc check_no_bias {case found output} {
+    check {[string first "error: no bias gives gm" $output] >= 0} "$case: expected 'error: no bias gives gm'"
+    foreach name {ibias_ua gm_us gm_ac_us gm_error_pct supply_ua offset_mv} {
+        check {![dict exists $found $name]} "$case: printed [printed $found $name] with no bias found"
+    }
+}
+
+# ota_peak_ideal with 20 uS per uA and a peak of 300 uS at 30 uA, 165 uS at 100 uA;
+# its rising side reaches g uS at (20 - sqrt(400 - 4 g^2 / 900)) / (2 g / 900) uA
+test ota_search_rising_branch {
+    foreach fosc {40 47} {
+        set case search_peak_f$fosc
+        lassign [ideal_bench gm $case $fosc ota_peak_ideal {@SLOPE@ 20 @PEAK@ 30}] found
+        set target [gm_target_us $fosc]
+        set expected [expr {(20 - sqrt(400 - 4 * $target ** 2 / 900)) / (2 * $target / 900)}]
+        check_search $case $found $expected 30
+    }
+
+    # the peak 0.5 % short of the target
+    lassign [ideal_bench gm search_peak_f48 48 ota_peak_ideal {@SLOPE@ 20 @PEAK@ 30}] found output
+    check_no_bias search_peak_f48 $found $output
+
+    # ota_dip_ideal crosses 150.8 uS upwards at 15.08 uA and again at 35.08 uA
+    lassign [ideal_bench gm search_dip_f24 24 ota_dip_ideal {}] found
+    check_search search_dip_f24 $found [expr {[gm_target_us 24] / 10}] 20
+}
+
+# the ideal cells give 2 uS at the bottom of the search, 0.2 uA, that is 0.318 MHz
+test ota_search_floor {
+    foreach {case fosc} {search_floor_f0p3 0.3 search_floor_f0 0 search_floor_fneg20 -20} {
+        lassign [ideal_bench gm $case $fosc ota_ideal {@OFFSET@ 0 @RO@ 200k}] found output
+        check_no_bias $case $found $output
+    }
+    lassign [ideal_bench gm search_floor_f0p33 0.33 ota_ideal {@OFFSET@ 0 @RO@ 200k}] found
+    check_search search_floor_f0p33 $found [expr {[gm_target_us 0.33] / 10}] 0.23
 }
 
 test ota_phase_pole_known_answer {
@@ -1546,7 +1651,9 @@ test pending_check_refuses_bad_rows {
 
 # the oscillator's measurement script, bench/qosc/measure.inc, on ideal signals of known answer
 
-set measure_names {frequency_mhz quad_error_deg thd_i_pct thd_q_pct startup_us amp_i_mvpp amp_q_mvpp active_ua}
+set measure_names {frequency_mhz quad_error_deg thd_i_pct thd_q_pct thd_i_even_pct thd_i_odd_pct thd_q_even_pct
+    thd_q_odd_pct startup_us amp_i_mvpp amp_q_mvpp active_ua}
+set measure_knee_names {knee_centre_mv knee_centre_signed_mv}
 set measure_wt {2 * 3.141592653589793 * 20e6 * time}
 
 # a deck of tests/cases with $ROOT and its placeholders filled, run by ngspice
@@ -1566,12 +1673,12 @@ proc measure_clean {name output} {
         check {![regexp -nocase {^\s*error|failed} $line]} "$name: '$line'"
     }
     foreach figure [dict keys [figures $output]] {
-        check {$figure in $::measure_names} "$name: printed $figure"
+        check {$figure in $::measure_names || $figure in $::measure_knee_names} "$name: printed $figure"
     }
 }
 
 proc measure_silent {name found} {
-    foreach figure $::measure_names {
+    foreach figure [concat $::measure_names $::measure_knee_names] {
         check {![dict exists $found $figure]} "$name: printed [printed $found $figure]"
     }
 }
@@ -1831,6 +1938,110 @@ test measure_speed {
     check {$with - $without < 2500} "measure.inc took [expr {$with - $without}] ms on $rows points"
 }
 
+# THD split by order on the 200 mV fundamental: harmonics 2, 4, 6 and 8 against 3, 5, 7 and 9
+proc measure_harmonics {name values} {
+    set defaults {@I2@ 0 @I3@ 0 @I4@ 0 @I7@ 0 @I8@ 0 @I9@ 0 @Q2@ 0 @Q3@ 0}
+    lassign [measure_deck measure_harmonics $name [dict merge $defaults $values]] output found
+    measure_clean $name $output
+    return $found
+}
+
+test measure_thd_split {
+    foreach {case values expected} {
+        second {@I2@ 0.006 @I3@ 0.002 @Q2@ 0.002 @Q3@ 0.006} {3 1 1 3}
+        third {@I2@ 0.002 @I3@ 0.006 @Q2@ 0.006 @Q3@ 0.002} {1 3 3 1}
+        higher {@I4@ 0.004 @I8@ 0.002 @I7@ 0.001 @I9@ 0.002} {2.2361 1.1180 0 0}
+        pure {} {0 0 0 0}
+    } {
+        set found [measure_harmonics measure_split_$case $values]
+        foreach part {i_even i_odd q_even q_odd} want $expected {
+            set value [figure $found thd_${part}_pct split_$case]
+            check {[near $value $want 0.01]} "$case: thd_${part}_pct = $value, expected $want"
+        }
+        foreach side {i q} {
+            set thd [figure $found thd_${side}_pct split_$case]
+            set even [dict get $found thd_${side}_even_pct]
+            set odd [dict get $found thd_${side}_odd_pct]
+            check {abs(sqrt($even ** 2 + $odd ** 2) - $thd) <= 0.001 * $thd + 1e-4} \
+                "$case: even $even and odd $odd do not add up to thd_${side}_pct = $thd"
+        }
+    }
+}
+
+# knee stand-ins at xdut.xlim.a and xdut.xlim.s around an I node of mean @OFFSET@
+proc measure_knees {name values} {
+    set defaults [list @UPPER@ 0.75 @LOWER@ 0.45 @OFFSET@ 0.6 @KNEES@ {( xdut.xlim.a xdut.xlim.s )}]
+    return [measure_deck measure_knees $name [dict merge $defaults $values]]
+}
+
+# the max or min of a [[spec]] row of a configuration
+proc spec_limit {path row key} {
+    foreach block [lrange [split [string map [list {[[} \x01] [slurp $path]] \x01] 1 end] {
+        if {[string match {spec]]*} $block] && [regexp -line "^name = \"$row\"\$" $block]} {
+            if {[regexp -line "^$key = (\[-+0-9.eE\]+)\$" $block -> value]} {
+                return $value
+            }
+        }
+    }
+    fail "$path has no \[\[spec\]\] row $row with a $key"
+}
+
+# knees 300 mV apart centred 10 mV above or below out_i, knees 420 mV apart centred
+# 10 mV below, and out_i 13 mV under a centred pair
+test measure_knee_centre_both_orders {
+    foreach {case values expected} {
+        above {@UPPER@ 0.76 @LOWER@ 0.46} 10
+        below {@UPPER@ 0.74 @LOWER@ 0.44} -10
+        unequal {@UPPER@ 0.80 @LOWER@ 0.38} -10
+        low_node {@OFFSET@ 0.587} 13
+    } {
+        lassign [measure_knees measure_knees_$case $values] output found
+        measure_clean measure_knees_$case $output
+        set signed [figure $found knee_centre_signed_mv knees_$case]
+        set value [figure $found knee_centre_mv knees_$case]
+        check {[near $signed $expected 0.02]} "$case: knee_centre_signed_mv = $signed, expected $expected"
+        check {[near $value [expr {abs($expected)}] 0.02]} "$case: knee_centre_mv = $value, expected [expr {abs($expected)}]"
+    }
+}
+
+# 0.1 mV inside the rows' limit passes and 0.1 mV past it fails, the centre above or below
+test measure_knee_centre_at_the_limit {
+    set limit [spec_limit signoff/qosc.toml knee_centre max]
+    set samples [spec_limit signoff/qosc.toml knee_centre_mc max]
+    check {$samples == $limit} "knee_centre_mc has a max of $samples mV, knee_centre $limit mV"
+    foreach {case shift passes} [list inside [expr {$limit - 0.1}] 1 past [expr {$limit + 0.1}] 0 \
+            past_below [expr {-$limit - 0.1}] 0] {
+        set upper [expr {0.75 + $shift / 1000.0}]
+        set lower [expr {0.45 + $shift / 1000.0}]
+        lassign [measure_knees measure_knees_$case [list @UPPER@ $upper @LOWER@ $lower]] output found
+        measure_clean measure_knees_$case $output
+        set value [figure $found knee_centre_mv knees_$case]
+        check {[near $value [expr {abs($shift)}] 0.02]} "$case: knee_centre_mv = $value, expected [expr {abs($shift)}]"
+        check {($value <= $limit) == $passes} "$case: knee_centre_mv = $value against the limit of $limit mV"
+    }
+}
+
+# missing, extra and swapped knee nodes give no knee figure and say why; the rest is measured
+test measure_knee_centre_refuses_bad_input {
+    foreach {case values message} {
+        upper_missing {@KNEES@ {( xdut.xlim.b xdut.xlim.s )}} {no knee v\(xdut.xlim.b\) in the current plot}
+        lower_missing {@KNEES@ {( xdut.xlim.a xdut.xlim.t )}} {no knee v\(xdut.xlim.t\) in the current plot}
+        no_limiter {{Xlim knees} {* no limiter}} {no knee v\(xdut.xlim.a\) in the current plot}
+        one_name {@KNEES@ xdut.xlim.a} {meas_knees must name two nodes, the upper and the lower knee, and names 1}
+        three_names {@KNEES@ {( xdut.xlim.a xdut.xlim.s out_i )}} \
+            {meas_knees must name two nodes, the upper and the lower knee, and names 3}
+        swapped {@KNEES@ {( xdut.xlim.s xdut.xlim.a )}} \
+            {the upper knee v\(xdut.xlim.s\) lies below the lower knee v\(xdut.xlim.a\)}
+    } {
+        lassign [measure_knees measure_knees_$case $values] output found
+        check {[regexp -line "^error: measure.inc: $message\$" $output]} "$case: no line 'error: measure.inc: $message'"
+        foreach name $::measure_knee_names {
+            check {![dict exists $found $name]} "$case: printed [printed $found $name]"
+        }
+        figure $found frequency_mhz knees_$case
+    }
+}
+
 # the oscillator's sizing and benches on stand-ins
 
 # C = 2 fF/um2 x (W + 0.15)^2: 900 fF is a side of sqrt(450) - 0.15 = 21.06 um and
@@ -1882,7 +2093,8 @@ proc run20_case {name values} {
     return [list [figures $output] $output]
 }
 
-set run20_figures {frequency_mhz quad_error_deg thd_i_pct thd_q_pct startup_us active_ua amp_i_mvpp amp_q_mvpp trim_ibias_ua trim_steps}
+set run20_figures {frequency_mhz quad_error_deg thd_i_pct thd_q_pct thd_i_even_pct thd_i_odd_pct thd_q_even_pct
+    thd_q_odd_pct startup_us active_ua amp_i_mvpp amp_q_mvpp trim_ibias_ua trim_steps}
 
 # the stand-in gives 20 MHz at 7 uA with 1 pF and goes as ibias^0.8; the bench's
 # 50 fF loads move 20 MHz to 7 x 1.05^(1 / 0.8) = 7.443 uA, reached from the params
@@ -1920,6 +2132,32 @@ test run20_without_a_trim_prints_nothing {
         "the measured run ends 3 % above 20 MHz"
 }
 
+# run20 takes the limiter's replica nodes a and s as the upper and the lower knee: with
+# stand-ins centred 8 mV above the stand-in loop's mean of 0.6 V it prints 8 mV, and on the
+# stand-in without them it prints the other figures, no knee figure and a word on it
+test run20_knee_centre {
+    set values {@FMHZ@ 20 @IBIAS20@ 7e-6 @POWER@ 0.8 @DRIFT@ 1 @EPSILON@ 0.1}
+    set knees ".subckt run20_knees\nBa a 0 V = 0.758 + 0.01 * sin(4 * 3.141592653589793 * 20e6 * time)\nBs s 0 V = 0.458\n.ends"
+    lassign [run20_case run20_knees [concat $values [list .ends "Xlim run20_knees\n.ends\n$knees"]]] found output
+    foreach name $::run20_figures {
+        figure $found $name run20_knees
+    }
+    set signed [figure $found knee_centre_signed_mv run20_knees]
+    check {[near $signed 8 0.05]} "knee_centre_signed_mv = $signed, expected 8"
+    check {[near [figure $found knee_centre_mv run20_knees] 8 0.05]} "knee_centre_mv = [dict get $found knee_centre_mv], expected 8"
+
+    lassign [run20_case run20_no_knees $values] found output
+    foreach name $::run20_figures {
+        figure $found $name run20_no_knees
+    }
+    foreach name {knee_centre_mv knee_centre_signed_mv} {
+        check {![dict exists $found $name]} "a loop without knee nodes printed [printed $found $name]"
+    }
+    check {[regexp -line {^error: measure.inc: no knee v\(xdut.xlim.a\) in the current plot$} $output]} \
+        "no word on the missing knee node"
+    check {[regexp -line {^no knee_centre figure: } $output]} "run20 said nothing of the missing knee figure"
+}
+
 # second method for excess.sp's net excess: the growth rate sigma of a small start
 # at the tt 20 MHz bias gives epsilon = 2 sigma / omega, with omega from the same
 # bench; both must agree within 15 %, which a factor of 2 or a sign does not
@@ -1930,6 +2168,8 @@ test loop_excess_against_a_small_start {
     set epsilons [figure_values $output loop_epsilon]
     set frequencies [figure_values $output loop_mhz]
     check {[llength $epsilons] == 3 && [llength $frequencies] == 3} "excess.sp printed [llength $epsilons] values, not three"
+    set top [figure_values $output loop_top_mhz]
+    check {$top eq [list [lindex $frequencies 2]]} "loop_top_mhz is '$top', not the top's loop_mhz [lindex $frequencies 2]"
     lassign [bench_case tests/cases/growth.sp loop_growth {} $cells] status output
     check {$status == 0} "growth.sp failed: [lindex [split $output \n] end]"
     set found [figures $output]
@@ -1938,6 +2178,137 @@ test loop_excess_against_a_small_start {
     set epsilon [expr {2 * $sigma / (2 * 3.141592653589793 * [lindex $frequencies 1] * 1e6)}]
     check {[near_pct $epsilon [lindex $epsilons 1] 15]} \
         "small start gives epsilon $epsilon, the admittance bench [lindex $epsilons 1]"
+}
+
+# lag.sp at tt: the loads of each node add up to the node that the loop sees, the
+# MiM's share is the kit's 2 fF/um2 on (W + 0.15 um)(L + 0.15 um), each pole's share
+# by sensitivity agrees with the lag lost when its capacitance is cancelled, and the
+# loop's lag is twice that of a lone transconductor on the same bias lines
+test lag_bench_parts_and_second_ways {
+    set cells [lmap cell {qosc ota ota_unit bias vcm limiter} {file join build netlist $cell.spice}]
+    lassign [bench_case bench/qosc/lag.sp lag_tt {cload=50f} $cells] status output
+    check {$status == 0} "lag.sp failed: [lindex [split $output \n] end]"
+    foreach name {lag_ibias_ua lag_loop_mhz lag_deg lag_predicted_deg cap_i_ff cap_q_ff triode_least_mv} {
+        set values($name) [figure_values $output $name]
+        check {[llength $values($name)] == 2} "$name printed [llength $values($name)] times, not twice"
+    }
+    check {[near_pct [lindex $values(lag_loop_mhz) 0] 20 0.1]} "the 20 MHz point runs at [lindex $values(lag_loop_mhz) 0] MHz"
+    check {[near_pct [lindex $values(lag_ibias_ua) 1] [sweep_param ibias_high_ua] 0.01]} \
+        "the second point is at [lindex $values(lag_ibias_ua) 1] uA, not the top of the sweep"
+    foreach node {i q} {
+        set parts [figure_values $output cap_${node}_parts_ff]
+        foreach whole $values(cap_${node}_ff) part $parts {
+            check {[near_pct $part $whole 1]} "the loads of node $node add up to $part fF against $whole fF"
+        }
+    }
+    foreach node {i q} number {2 1} {
+        set side [expr {[sweep_param c${number}_cap_w] + 0.15}]
+        set expected [expr {2 * $side * $side}]
+        foreach value [figure_values $output cap_${node}_mim_ff] {
+            check {[near_pct $value $expected 1]} "C$number reads $value fF, the area formula $expected fF"
+        }
+    }
+    foreach ota {1 2} {
+        foreach pole {sa sb fa fb x y1 y2} {
+            foreach share [figure_values $output node_lag_gm$ota$pole] cut [figure_values $output node_cut_gm$ota$pole] {
+                check {[near $share $cut [expr {max(0.03, 0.1 * abs($cut))}]]} \
+                    "gm$ota $pole: $share deg by sensitivity, $cut deg by cancelling"
+            }
+        }
+    }
+    foreach lag $values(lag_deg) predicted $values(lag_predicted_deg) {
+        check {$lag > 0 && [near $lag $predicted 0.5]} "the loop lags $lag deg, twice the lone transconductor $predicted deg"
+    }
+}
+
+# tables of checks/lag_table.tcl from run logs of the lag bench written here
+proc lag_log_lines {offset} {
+    set lines {}
+    foreach point {0 1} {
+        lappend lines "lag: point $point"
+        foreach name {lag_ibias_ua lag_loop_mhz lag_deg lag_gm1_deg lag_gm2_deg lag_lone_deg fz_lone_mhz
+            lag_predicted_deg lag_tails_deg lag_folding_deg lag_mirror_deg lag_output_deg lag_rest_deg
+            triode_least_mv cap_i_ff cap_q_ff} {
+            lappend lines "$name = [expr {$offset + $point}]"
+        }
+        foreach device {xt1 xt2 xa1 xa2 xb1 xb2 xm1 xm2 xq1 xq2 xc1 xc2 xs1 xs2} {
+            lappend lines "device_lag_gm1_$device = 1.25" "device_lag_gm2_$device = 2.5"
+            lappend lines "triode_gm1_$device = [expr {100 + $offset}]" "triode_gm2_$device = [expr {100 - $offset}]"
+        }
+        foreach ota {1 2} {
+            foreach pole {sa sb fa fb x y1 y2} {
+                lappend lines "node_cap_gm$ota$pole = 10" "node_lag_gm$ota$pole = 0.5" "node_cut_gm$ota$pole = 0.25"
+            }
+        }
+        foreach load {mim limiter gm1 gm2 gm3 gm4 hold load parts} {
+            lappend lines "cap_i_${load}_ff = 7"
+        }
+        foreach load {mim gm1 gm2 hold load parts} {
+            lappend lines "cap_q_${load}_ff = 8"
+        }
+        lappend lines "lag: least margin from triode in gm2 xs2"
+    }
+    return $lines
+}
+
+proc lag_table_case {name {change {}}} {
+    set runs [file join $::work $name]
+    set offset 0
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+        file mkdir [file join $runs ${corner}_cload_50f]
+        set lines [lag_log_lines [incr offset 10]]
+        if {$change ne ""} {
+            set lines [apply $change $corner $lines]
+        }
+        spit [file join $runs ${corner}_cload_50f run.log] [join $lines \n]\n
+    }
+    set out [file join $::work $name.rst]
+    file delete $out
+    lassign [run tclsh checks/lag_table.tcl $runs $out] status output
+    return [list $status $output $out]
+}
+
+# the triode table takes the lesser of gm1 and gm2, which is gm2 at tt (10 below
+# 100) and gm1 at ff_hot (offset 50: gm1 150, gm2 50, so gm2 again) and is checked
+# both ways by a corner where gm1 is the lesser
+test lag_table_known_answer {
+    lassign [lag_table_case lag_table_known {{corner lines} {
+        if {$corner eq "ss_hot"} {
+            set lines [lmap line $lines {regsub {^(triode_gm1_xa1) = .*$} $line {\1 = 3}}]
+        }
+        return $lines
+    }}] status output out
+    check {$status == 0} "lag_table.tcl failed: $output"
+    set text [slurp $out]
+    check {[string match "*generated by checks/lag_table.tcl*" $text]} "no generated-by line"
+    check {[regexp {\* - ibias \(uA\)\n     - 10.000\n     - 20.000\n     - 30.000\n     - 40.000\n     - 50.000} $text]} \
+        "the ibias row does not read 10 to 50 over the corners"
+    check {[regexp {\* - A1\n     - 3.75\n} $text]} "the device share of A1 is not gm1 and gm2 together"
+    check {[regexp {\* - A1\n     - 90.0\n     - 80.0\n     - 3.0\n     - 60.0\n     - 50.0} $text]} \
+        "the triode margin of A1 does not take the lesser of gm1 and gm2 in both orders"
+    check {[regexp {\* - sa\n     - 10.0 fF, 1.00 \(0.50\) deg} $text]} "the pole row does not add both transconductors"
+}
+
+test lag_table_refuses_bad_logs {
+    lassign [lag_table_case lag_table_missing {{corner lines} {
+        if {$corner eq "ff_cold"} {
+            return {}
+        }
+        return $lines
+    }}] status output
+    check {$status != 0 && [string match "*printed 0 times*" $output]} "an empty ff_cold log was accepted: $output"
+    lassign [lag_table_case lag_table_once {{corner lines} {
+        return [lrange $lines 0 [expr {[llength $lines] / 2 - 1}]]
+    }}] status output
+    check {$status != 0 && [string match "*printed 1 times, not twice*" $output]} "a log of one point was accepted: $output"
+    lassign [lag_table_case lag_table_garbled {{corner lines} {
+        return [lmap line $lines {regsub {^lag_deg = .*$} $line {lag_deg = 5.3deg}}]
+    }}] status output
+    check {$status != 0 && [string match "*is not a number*" $output]} "a garbled figure was accepted: $output"
+    set runs [file join $::work lag_table_none]
+    file delete -force $runs
+    lassign [run tclsh checks/lag_table.tcl $runs [file join $::work lag_table_none.rst]] status output
+    check {$status != 0 && [string match "*is missing*" $output]} "a missing run folder was accepted: $output"
 }
 
 # the growth rate of a small start, bench/qosc/growth.inc, on a growing sine
@@ -2201,6 +2572,134 @@ test crossings_table_refuses_missing_output {
     check {[string match "*inside.tune.log: no such run output*" $output]} "no word on the missing output: $output"
     lassign [crossings_table crossings_no_corners --from tests/cases/crossings --corners tests/cases/no_such_corners.toml] status output
     check {$status != 0 && [string match "*no such corners file*" $output]} "a missing corners file: $output"
+}
+
+# sample deviation of the excess by block
+
+test excess_groups_delvto_is_threshold {
+    lassign [run tclsh bench/run.tcl tests/cases/delvto_shift.sp tt] status output
+    check {$status == 0} "delvto_shift.sp failed: $output"
+    set found [figures $output]
+    foreach name {n_read_mv p_read_mv n_ratio p_ratio} {
+        check {[dict exists $found $name]} "delvto_shift.sp printed no $name"
+    }
+    check {[near [dict get $found n_read_mv] 10 1e-6] && [near [dict get $found p_read_mv] 10 1e-6]} \
+        "delvto read back as [dict get $found n_read_mv] and [dict get $found p_read_mv] mV, not 10"
+    # positive delvto raises the nfet's threshold and lowers the pfet's magnitude
+    check {[near [dict get $found n_ratio] 1 0.1]} "nfet: delvto moved the current [dict get $found n_ratio] times as much as the gate"
+    check {[dict get $found p_ratio] > 0.7 && [dict get $found p_ratio] < 1.1} \
+        "pfet: delvto moved the current [dict get $found p_ratio] times as much as the gate"
+}
+
+proc excess_groups_sum {groups {values values} args} {
+    set folder tests/cases/excess_groups
+    return [run tclsh checks/excess_groups_sum.tcl $folder/$groups.csv $folder/$values.csv {*}$args]
+}
+
+test excess_groups_sum_known_answer {
+    lassign [excess_groups_sum groups] status output
+    check {$status == 0} "the known case failed: $output"
+    foreach line {
+        "bottom: root-sum-square 0.0500 against 0.0500 of 11 samples, ratio 1.000, band 0.579 to 1.728: pass"
+        "20mhz: root-sum-square 0.0200 against 0.0200 of 11 samples, ratio 1.000, band 0.579 to 1.728: pass"
+    } {
+        check {[string first $line $output] >= 0} "expected '$line' in: $output"
+    }
+}
+
+test excess_groups_sum_band_edges {
+    foreach {case expected} {
+        groups_low_past 1 groups_low_inside 0 groups_high_past 1 groups_high_inside 0
+    } {
+        lassign [excess_groups_sum $case] status output
+        check {$status == $expected} "$case: exit $status, expected $expected: $output"
+    }
+    lassign [excess_groups_sum groups_low_past] status output
+    check {[string match "*bottom: root-sum-square 0.0287 against 0.0500 * ratio 0.574, * FAIL*" $output]} \
+        "the low edge: $output"
+    lassign [excess_groups_sum groups_high_past] status output
+    check {[string match "*20mhz: root-sum-square 0.0347 against 0.0200 * ratio 1.735, * FAIL*" $output]} \
+        "the high edge: $output"
+}
+
+test excess_groups_sum_largest_either_order {
+    foreach {case largest} {groups gm3 groups_reversed gm1} {
+        lassign [excess_groups_sum $case] status output
+        check {$status == 0} "$case failed: $output"
+        foreach point {bottom 20mhz} {
+            check {[regexp -line "^$point: largest group $largest," $output]} "$case: $largest not named at $point: $output"
+        }
+    }
+}
+
+test excess_groups_sum_refuses_bad_input {
+    set table [file join $::work excess_groups.rst]
+    foreach {groups values message} {
+        no_such_groups values "no such file"
+        groups_garbled values "is not a number"
+        groups_no_sigma values "no column sigma"
+        groups_other_design values "signoff's loop_excess at tt is 0.14"
+        groups no_such_values "no such file"
+        groups values_garbled "is not a number"
+        groups values_no_where "no column where"
+        groups values_short "has 2 values of loop_excess_mc, not 3"
+    } {
+        lassign [excess_groups_sum $groups $values --table $table] status output
+        check {$status != 0} "$groups with $values: accepted"
+        check {[string first $message $output] >= 0} "$groups with $values: expected '$message', got '$output'"
+        check {![file exists $table] && ![file exists $table.part]} "$groups with $values: a table was written"
+    }
+}
+
+test excess_groups_sum_table {
+    set table [file join $::work excess_groups_table.rst]
+    lassign [excess_groups_sum groups values --table $table] status output
+    check {$status == 0} "the known case failed: $output"
+    set text [slurp $table]
+    check {[string first "excess_groups.tcl on 0123abc" $text] >= 0} "the table does not name its run"
+    foreach cells {
+        {   * - gm3
+     - 0.0400 (64 %)
+     - 0.0450
+     - 0.0160 (64 %)
+     - 0.0170}
+        {   * - First order only
+     - 0.0461}
+        {   * - Ratio (band)
+     - 1.000 (0.579 to 1.728), pass}
+        {     - xgm3_2.xa1
+     - 12.70 mV
+     - -0.0265
+     - +0.0004}
+        {     - xgm3_*.xs1 (2)
+     - 5.26 mV
+     - -0.0100
+     - -0.0049}
+    } {
+        check {[string first $cells $text] >= 0} "expected '$cells' in the table"
+    }
+    # the leading devices by size of their move, either sign, and units that
+    # differ stay apart
+    check {[string first "xgm1.xb2" $text] < [string first "xgm1.xa1" $text]} "xgm1.xb2 (+0.0224) not ahead of xgm1.xa1 (-0.0200)"
+    check {[string first "xgm3_1.xa1" $text] >= 0 && [string first "xgm3_*.xa1" $text] < 0} "xgm3_1.xa1 and xgm3_2.xa1 differ and were merged"
+}
+
+test excess_groups_driver_refuses_arguments {
+    set samples [file join $::work excess_samples]
+    for {set sample 1} {$sample <= 10} {incr sample} {
+        file mkdir [file join $samples tt_sample_$sample]
+    }
+    foreach {arguments message} [list \
+        {} "usage:" \
+        [list $samples draws=3] "draws=3: at least 10" \
+        [list $samples seed=x] "is not draws=N" \
+        [list $samples mc=GM1] "is not draws=N" \
+        [list tests/cases/excess_groups] "0 run folders of samples" \
+        [list $samples mc=nosuch] "mc=nosuch: no such group (gm1, gm2, gm3, gm4, limiter, vcm, bias, hold, mim)"] {
+        lassign [run tclsh bench/qosc/excess_groups.tcl {*}$arguments] status output
+        check {$status != 0} "'$arguments': accepted"
+        check {[string first $message $output] >= 0} "'$arguments': expected '$message', got '$output'"
+    }
 }
 
 # run

@@ -13,27 +13,15 @@ foreach current $sweep_low $sweep_mid $sweep_high
   set frequency = 20e6
   foreach pass 1 2 3
     source $ROOT/bench/qosc/admittance.inc
-
-    let omega = 2 * pi * $frequency
-    let ci = $bii / omega
-    let cq = $bqq / omega
-    let product = -(($giq + j($biq)) * ($gqi + j($bqi)))
-    let a = ci * cq
-    let b = ci * $gqq + cq * $gii
-    let c = $gii * $gqq + product
-    let root = (-b + sqrt(b * b - 4 * a * c)) / (2 * a)
-    if imag(root) lt 0
-      let root = (-b - sqrt(b * b - 4 * a * c)) / (2 * a)
-    end
-    let loop_epsilon = 2 * real(root) / imag(root)
-    let loop_mhz = imag(root) / (2 * pi * 1e6)
-    let value = imag(root) / (2 * pi)
-    set frequency = $&value
+    source $ROOT/bench/qosc/loop_pole.inc
   end
-  let loop_lag_deg = -ph(product) * 180 / pi
   let value = $current * 1e6
   echo "ibias $&value uA"
   print loop_epsilon loop_mhz loop_lag_deg
 end
+
+* the top of the sweep, the last of the three
+let loop_top_mhz = loop_mhz
+print loop_top_mhz
 .endc
 .end

@@ -1,7 +1,10 @@
 *ng_script
 unset meas_ok meas_freq_mhz meas_quad_deg meas_thd_i_pct meas_thd_q_pct meas_startup_us
 unset meas_amp_i_mvpp meas_amp_q_mvpp meas_active_ua
+unset meas_thd_i_even_pct meas_thd_i_odd_pct meas_thd_q_even_pct meas_thd_q_odd_pct
+unset meas_knee_centre_mv meas_knee_centre_signed_mv
 set meas_ok = 0
+set meas_knee_ok = 0
 if $?measure_fourier_count = 0
   set measure_fourier_count = 0
 end
@@ -219,13 +222,77 @@ repeat 1
   if $?meas_supply
     set meas_active_ua = $&measure_active_ua
   end
+
+  * even and odd orders of the same fourier, harmonics 2 to 9
+  let measure_i_even = 0
+  let measure_i_odd = 0
+  let measure_q_even = 0
+  let measure_q_odd = 0
+  let measure_k = 2
+  while measure_k le 9
+    let measure_power_i = (fourier{$measure_fourier_count}1[1][measure_k] / fourier{$measure_fourier_count}1[1][1]) ^ 2
+    let measure_power_q = (fourier{$measure_fourier_count}2[1][measure_k] / fourier{$measure_fourier_count}2[1][1]) ^ 2
+    if measure_k eq 2 * floor(measure_k / 2)
+      let measure_i_even = measure_i_even + measure_power_i
+      let measure_q_even = measure_q_even + measure_power_q
+    else
+      let measure_i_odd = measure_i_odd + measure_power_i
+      let measure_q_odd = measure_q_odd + measure_power_q
+    end
+    let measure_k = measure_k + 1
+  end
+  let measure_thd_i_even_pct = sqrt(measure_i_even) * 100
+  let measure_thd_i_odd_pct = sqrt(measure_i_odd) * 100
+  let measure_thd_q_even_pct = sqrt(measure_q_even) * 100
+  let measure_thd_q_odd_pct = sqrt(measure_q_odd) * 100
+  set meas_thd_i_even_pct = $&measure_thd_i_even_pct
+  set meas_thd_i_odd_pct = $&measure_thd_i_odd_pct
+  set meas_thd_q_even_pct = $&measure_thd_q_even_pct
+  set meas_thd_q_odd_pct = $&measure_thd_q_odd_pct
   set meas_ok = 1
+end
+
+* centre of the knees against the mean of out_i over the same ten periods, for a
+* bench that names the upper and lower knee nodes in meas_knees
+if $meas_ok = 1
+  if $?meas_knees
+    repeat 1
+      if $#meas_knees ne 2
+        echo "error: measure.inc: meas_knees must name two nodes, the upper and the lower knee, and names $#meas_knees"
+        break
+      end
+      let measure_upper = 0
+      let measure_upper = v($meas_knees[1])
+      if length(measure_upper) ne measure_points
+        echo "error: measure.inc: no knee v($meas_knees[1]) in the current plot"
+        break
+      end
+      let measure_lower = 0
+      let measure_lower = v($meas_knees[2])
+      if length(measure_lower) ne measure_points
+        echo "error: measure.inc: no knee v($meas_knees[2]) in the current plot"
+        break
+      end
+      meas tran measure_upper_mean avg v($meas_knees[1]) from=measure_window_start to=measure_window_end > /dev/null
+      meas tran measure_lower_mean avg v($meas_knees[2]) from=measure_window_start to=measure_window_end > /dev/null
+      meas tran measure_i_mean avg v(out_i) from=measure_window_start to=measure_window_end > /dev/null
+      if measure_upper_mean le measure_lower_mean
+        echo "error: measure.inc: the upper knee v($meas_knees[1]) lies below the lower knee v($meas_knees[2])"
+        break
+      end
+      let measure_knee_centre = ((measure_upper_mean + measure_lower_mean) / 2 - measure_i_mean) * 1000
+      set meas_knee_centre_signed_mv = $&measure_knee_centre
+      let measure_knee_centre = abs(measure_knee_centre)
+      set meas_knee_centre_mv = $&measure_knee_centre
+      set meas_knee_ok = 1
+    end
+  end
 end
 
 * long work vectors, which the plot would keep
 unlet measure_i measure_q measure_supply measure_late measure_above measure_t measure_x measure_y
 unlet measure_t0 measure_x0 measure_edge measure_step measure_crossing measure_after measure_index
-unlet measure_rise_count measure_fall_count
+unlet measure_rise_count measure_fall_count measure_upper measure_lower
 
 if $?meas_print
   if $meas_ok = 1
@@ -233,11 +300,19 @@ if $?meas_print
     echo "quad_error_deg = $meas_quad_deg"
     echo "thd_i_pct = $meas_thd_i_pct"
     echo "thd_q_pct = $meas_thd_q_pct"
+    echo "thd_i_even_pct = $meas_thd_i_even_pct"
+    echo "thd_i_odd_pct = $meas_thd_i_odd_pct"
+    echo "thd_q_even_pct = $meas_thd_q_even_pct"
+    echo "thd_q_odd_pct = $meas_thd_q_odd_pct"
     echo "startup_us = $meas_startup_us"
     echo "amp_i_mvpp = $meas_amp_i_mvpp"
     echo "amp_q_mvpp = $meas_amp_q_mvpp"
     if $?meas_supply
       echo "active_ua = $meas_active_ua"
+    end
+    if $meas_knee_ok = 1
+      echo "knee_centre_mv = $meas_knee_centre_mv"
+      echo "knee_centre_signed_mv = $meas_knee_centre_signed_mv"
     end
   end
 end

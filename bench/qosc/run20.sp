@@ -64,11 +64,13 @@ while $step lt 4
   set ibias_now = $&value
 end
 
-* the measured run: 3 us from sleep at the trimmed bias
+* the measured run: 3 us from sleep at the trimmed bias; the limiter's replicas
+* a and s carry the knee current at the upper and the lower knee
 if $trimmed = 1
   alterparam ibias = $ibias_now
   reset
   tran 0.2n 3u 0 0.2n
+  set meas_knees = ( xdut.xlim.a xdut.xlim.s )
   source $ROOT/bench/qosc/measure.inc
   if $meas_ok = 1
     let error = abs($meas_freq_mhz / 20 - 1)
@@ -78,12 +80,22 @@ if $trimmed = 1
       echo "quad_error_deg = $meas_quad_deg"
       echo "thd_i_pct = $meas_thd_i_pct"
       echo "thd_q_pct = $meas_thd_q_pct"
+      echo "thd_i_even_pct = $meas_thd_i_even_pct"
+      echo "thd_i_odd_pct = $meas_thd_i_odd_pct"
+      echo "thd_q_even_pct = $meas_thd_q_even_pct"
+      echo "thd_q_odd_pct = $meas_thd_q_odd_pct"
       echo "startup_us = $meas_startup_us"
       echo "active_ua = $meas_active_ua"
       echo "amp_i_mvpp = $meas_amp_i_mvpp"
       echo "amp_q_mvpp = $meas_amp_q_mvpp"
       echo "trim_ibias_ua = $&value"
       echo "trim_steps = $step"
+      if $meas_knee_ok = 1
+        echo "knee_centre_mv = $meas_knee_centre_mv"
+        echo "knee_centre_signed_mv = $meas_knee_centre_signed_mv"
+      else
+        echo "no knee_centre figure: measure.inc measured no knees in the measured run"
+      end
     else
       echo "the measured run is at $meas_freq_mhz MHz, more than 1 % from 20 MHz: no figure"
     end
