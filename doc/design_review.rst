@@ -540,8 +540,8 @@ requirements, the plan and the project at commit a751d71
 (``shared/design-review.md``, X1 to X5). This project's issue on loop
 distortion, lag and excess built the benches that trace each case to its
 cause; it changes no size of the circuit, so the fixes of the plan stay for
-the issue on loop closure. The runs named below are on the schematic
-netlists of commit d2a29a8 with this issue's benches.
+the issue on loop closure. The figures below are from ``.ci/run`` on a clean
+clone of commit 033c28d, on the schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -573,7 +573,10 @@ netlists of commit d2a29a8 with this issue's benches.
        down by block.
      - ``bench/qosc/excess_groups.sp`` with ``bench/qosc/excess_groups.tcl``
        and the check ``checks/excess_groups_sum.tcl`` (``doc/qosc.rst``,
-       "Sample deviation of the excess by block").
+       "Sample deviation of the excess by block"), run by ``make check``:
+       the groups add up to 0.024 at the 20 MHz bias and 0.052 at the
+       bottom against 0.027 and 0.053 of the 30 samples, and the gm3 and
+       gm4 units carry 83 and 94 % of the variance.
    * - X3
      - The small-signal loop frequency at the top current is short at
        ss_hot before any remedy.

@@ -258,8 +258,9 @@ Figures
 -------
 
 The figures of ``signoff run signoff/qosc.toml`` on the schematic, run by
-``.ci/run`` on a clean clone of commit 7b58140, are in
-``doc/qosc_figures.rst`` (``make tables``). The worst cases over the five
+``.ci/run`` on a clean clone of commit 033c28d, are in
+``doc/qosc_figures.rst`` (``make tables``). The rows that existed at commit
+7b58140 give the same figures there as in its CI run. The worst cases over the five
 corners and the 30 samples are below.
 
 .. list-table::
@@ -677,7 +678,9 @@ The rows of both sections are from ``signoff run build/try/h2.toml --only
 spec``, a copy of ``signoff/qosc.toml`` with only the run20 bench and these
 rows, on the schematic netlists of the working tree at commit d2a29a8 with
 this measurement. It gave every run20 row of the locked specification as
-before (thd_i 6.79 % at ff_hot, thd_i_mc 4.84 % at sample 12). The ripple,
+before (thd_i 6.79 % at ff_hot, thd_i_mc 4.84 % at sample 12), and
+``.ci/run`` on a clean clone of commit 033c28d gave the same figures for
+every row of both sections. The ripple,
 the means at ff_hot and the waveform of the fit are from the copy of
 ``run20.sp`` with probes and a ``write`` of the section above.
 
@@ -740,9 +743,9 @@ within 1 %, the MiM to the kit's 2 fF/um2 on (W + 0.15 um)(L + 0.15 um)
 within 1 %, each pole's two shares within 0.03 deg or 10 %, and the loop's
 lag to the prediction within 0.5 deg, at tt.
 
-The tables below are from ``signoff sim signoff/qosc.toml lag --schematic``
-on the schematic netlists of commit d2a29a8 with this bench, written by
-``checks/lag_table.tcl`` (``make tables``).
+The tables below are from the lag bench's run logs of ``.ci/run`` on a
+clean clone of commit 033c28d (``signoff run signoff/qosc.toml`` on the
+schematic), written by ``checks/lag_table.tcl`` (``make tables``).
 
 .. include:: lag_table.rst
 
@@ -787,8 +790,8 @@ loop_top_frequency. It must reach 42 MHz at every corner so that the limit
 cycle, which runs a few percent lower, still reaches the 40 MHz of
 tuning_high (design review X3). The row misses at ss_hot (37.3 MHz) and
 ss_cold (40.4 MHz) and is met at tt (46.1 MHz), ff_hot (45.9 MHz) and
-ff_cold (59.6 MHz), by ``signoff run signoff/qosc.toml --only spec`` on the
-schematic netlists of commit d2a29a8; it is listed in ``signoff/pending``.
+ff_cold (59.6 MHz), by ``.ci/run`` on a clean clone of commit 033c28d; it is
+listed in ``signoff/pending``.
 
 Sample deviation of the excess by block
 ---------------------------------------
