@@ -74,6 +74,17 @@ running loop onto ``vcm``, which added about 0.035 to the loop's excess
 ``vcm`` is above an inverter's threshold at wake, a pfet pulls it down, so
 that the follower does not have to slew the four transconductor inputs alone.
 
+The xhigh_po resistor is not among the specification's devices
+(nfet_01v8_lvt, pfet_01v8_lvt and cap_mim_m3_1), and it stays for now
+because no replacement yet keeps VCM inside the window of every corner.
+The review of the loop-closure change (``doc/design_review.rst``, Y14) found
+that a pfet diode stack fed from ``vbp`` would put VCM at about 0.58 V at
+ss_cold and 0.28 V at ff_hot, and would follow ``ibias`` over the sweep. A
+divider that is ratiometric to the supply must be built from the listed
+devices, for example diode stacks across the supply, where the knee-centre
+change reworks what the taps feed. Until then the resistor is listed in
+``signoff/pending``.
+
 .. list-table:: ``vcm``
    :header-rows: 1
 

@@ -608,3 +608,166 @@ clone of commit 033c28d, on the schematic netlists.
      - The lag table of ``doc/qosc.rst`` (``checks/lag_table.tcl``) gives
        every corner at its own small-signal 20 MHz bias and at the top, with
        the loop frequency, f_z and 2 atan(f_loop/f_z).
+
+Review of the loop-closure change
+---------------------------------
+
+The change proposed for loop closure was written out with the figures of
+the design at commit cd8ffba: the top mirror and PMOS cascodes out of
+triode at the ff corners (the pmos cascode-bias replica at the mirror's own
+density and the mirror at L = 0.5 um), gm3 and gm4 as two and one units of
+four times the area, the knees referred to a low-pass of out_i with a wake
+path, the tt excess at 0.09, a fixed lead of about 30 fF on gm1, the top of
+the sweep raised to about 31 uA, and the VCM divider as a pfet diode stack
+fed from vbp. One reviewer saw only the locked specification,
+``shared/architecture.md`` and that change. It worked the cases with
+single-device runs of the kit's models at the five corners, mismatch runs
+of single devices (tt_mm, 120 instances, fixed seed) and ideal behavioural
+loops of its own. The severity is the review's. No step of the change has
+been built, so every finding is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - ID
+     - Case
+     - Severity
+     - Fix
+     - Covering run
+   * - Y1
+     - At ss_cold at the top of the sweep, L = 0.5 um raises Vsg of M1 by
+       0.12 V, not 30 mV, so x falls to 0.085 V and C1 and the sink share
+       -147 mV of margin. A vcp at Vdsat + 60 mV alone leaves the sinks at
+       -78 mV.
+     - Blocks tuning_high at ss_cold.
+     - Hold 50 mV at the 20 MHz bias and size the top from the loop bench,
+       or a mirror whose gate drive removes Vth(M1) from the stack.
+     - ``bench/qosc/lag.sp`` margins at the top, row loop_top_frequency.
+   * - Y2
+     - At ss_hot at 31 uA the output stack needs 1.05 V of Vdsat, 1.48 V
+       with margins and swing, against 1.14 V; Q2 sits at -96 mV at VCM.
+     - Risks tuning_high at ss_hot.
+     - As Y1; wider Q2 and S2 at the cost of f_z.
+     - The same, with out at VCM and at VCM +- 115 mV.
+   * - Y3
+     - No density at L = 0.35 um gets Q1 to 50 mV at ff_hot (Vth of M1
+       0.093 V). L = 0.5 um with Q1 and Q2 at four times the width gives
+       +48 and +73 mV in the review's runs, with the x-node pole at
+       0.55 GHz.
+     - Risks thd_i, thd_q and quadrature at ff_hot.
+     - One table of the Q1 margin at ff_hot, x at the ss_cold top and the
+       x-node pole, and a vcp replica shown to hold Vsd - Vdsat near 60 mV.
+     - ``bench/qosc/lag.sp`` and the transconductor's AC bench at ff_hot.
+   * - Y4
+     - The units' mirror at four times the area does not fit the vcp set
+       for gm1's mirror (unit Q1 about -100 mV at ff_hot); today's unit
+       mirrors are already in triode at ff_hot.
+     - Risks thd_i at ff_hot.
+     - The unit's mirror from gm1's element, or its own vcp replica.
+     - Margins of one unit at five corners.
+   * - Y5
+     - The units' doublet at L = 0.7 um takes 131 to 165 mV from the unit
+       tails; at ss_cold the unit VCM upper bound falls to 0.333 V against
+       VCM at 0.425 V.
+     - Risks thd_i and tuning_high at ss_cold.
+     - Grow the doublet in width at L = 0.35 um.
+     - Unit margins and the VCM window bench at ss_cold.
+   * - Y6
+     - Unit sinks at L = 1 um against the 16/1 vbn reference carry 0.53 to
+       0.91 of their drawn share over the corners; at 2.15/2 0.99 to 1.33.
+     - Degrades margin.
+     - Unit sinks and the vbn reference from one finger element.
+     - Each unit's sink current against its drawn ratio.
+   * - Y7
+     - The units' share of the sample deviation falls about 2.0 to 2.6
+       times (the tails and cascodes keep their area), so sigma stays 0.015
+       to 0.017 at 20 MHz. With a corner spread of about 0.08 the budget is
+       0.14 to 0.15 against a window of 0.075; it closes only with a lag
+       spread of 0.8 deg or less.
+     - Risks thd_i at the ff corners and thd_i_mc.
+     - Measure the units by device group first, and a lead whose time
+       constant tracks the pole.
+     - ``make excess-groups`` on every attempt.
+   * - Y8
+     - A tt excess of 0.09 leaves ss_cold at about 0.036; the samples at
+       the bottom need a mean of 0.115. One unit (0.0673) is nearly the
+       width of the window.
+     - Blocks startup at ss_cold and tuning_low_mc if built.
+     - Set the tt excess from the ss_cold floor and the samples at the
+       bottom; a finer step needs a smaller unit.
+     - The sizing over corners, samples and the bottom.
+   * - Y9
+     - The low-pass loads out_i (G/gm 0.013 to 0.068 at 20 MHz, up to
+       0.15 at the ff_cold bottom) and the lead takes 0.030 off every
+       corner, neither in the sizing rule; the ff_cold bottom loses its net
+       excess.
+     - Blocks tuning_low at the ff corners and startup at ss_cold.
+     - A non-loading low-pass (a gm-C stage), and G and Cz in the sizing.
+     - ``bench/qosc/predict.sp`` and the excess bench at the bottom.
+   * - Y10
+     - A triode nfet low-pass rectifies: at 0.425 +- 0.11 V it settles 8.5
+       to 23.2 mV under the mean of out_i, worse than today's knee centre
+       except at ff_hot.
+     - Risks thd_i at tt and the ss corners.
+     - A symmetric low-pass (gm-C follower or bootstrapped gate).
+     - Rows knee_centre and knee_centre_mc.
+   * - Y11
+     - VREF_L at the ss_cold top falls from 91 mV to 87 mV with 31 uA,
+       to 79 to 82 mV with centred knees and to about 62 mV with Y10's
+       offset, under the 0.08 V floor.
+     - Risks tuning_high at ss_cold.
+     - The architecture's servo on the replica source, or a wider D1.
+     - Row vref_l_margin at the raised top.
+   * - Y12
+     - The references cannot settle within 100 ns at ss_cold: the
+       amplifiers are unchanged (217 and 238 ns), a 1/0.15 switch is
+       168 kohm against 3.4 kohm needed, and a low-pass left at a rail adds
+       6 to 13 us to start-up.
+     - Risks startup at ss_cold.
+     - Hold the low-pass node through sleep, open its switch after VCM is
+       within 10 mV, and fix Y10 first.
+     - run20 start-up from sleep at ss_cold with the references printed.
+   * - Y13
+     - A low-pass gate tied to vdd draws 1.36 to 7.1 uA in sleep at
+       ff_hot against 200 nA.
+     - Blocks sleep_current if the gate is static.
+     - The gate on en, defined sleep states, and a foot switch under a
+       pfet stack.
+     - Row sleep_current at ff_hot and in the samples.
+   * - Y14
+     - A pfet diode stack fed from vbp gives VCM 0.58 V at ss_cold and
+       0.28 V at ff_hot, and follows ibias over the sweep, leaving the VCM
+       windows.
+     - Blocks the THD and tuning rows at ss_cold and ff_hot.
+     - Keep the ratio reference and follower; otherwise keep the resistor
+       and list it.
+     - The vcm_window rows at three sweep points.
+   * - Y15
+     - At the raised top the VCM window is closed by at least 66 mV at
+       ss_cold and about 50 mV at ss_hot, and the units' upper bounds fall
+       0.13 to 0.17 V after the area change.
+     - Risks tuning_high at the ss corners.
+     - Redo the window table at the new top with 50 mV margins and swing.
+     - A VCM window bench at the top current.
+   * - Y16
+     - S1 and S2 keep only 26 to 46 mV at the 20 MHz bias at tt, ss_cold,
+       ss_hot and ff_cold today.
+     - Degrades margin.
+     - vcn from a replica that places fa at Vdsat(S) + 60 mV.
+     - ``bench/qosc/lag.sp`` margins.
+   * - Y17
+     - gm4 at one unit is 0.067 of gm1, under the 0.1 rule; the units add
+       about 6 fF, not 20 fF, on out_i; 42 MHz at ss_hot needs 31 to
+       32.5 uA.
+     - Minor.
+     - Record the rule deviation and size the top from the loop bench.
+     - The sizing and row loop_top_frequency.
+
+Checked and found sound by the review: the active current at ss_hot (268
+to 280 uA against 300 uA), the unit count arithmetic, the top-current
+arithmetic, VREF_H at the ss_cold top (0.248 V under vdd - 0.1 V), the
+quadrature with a fixed lead (inside 3 deg with thin margin), the
+low-pass ripple (under 1 mV), and the sleep current with en-driven gates.
+Y8 and the budget of Y7 rest on hand calculation only; the others on the
+review's own runs as well.

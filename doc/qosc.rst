@@ -939,6 +939,47 @@ the variance at the 20 MHz bias and 94 % at the bottom of the sweep (section
 XM2 at the 0.42 um floor, the narrow input device XA2 and, at the bottom,
 the sinks XS1 and XS2 lead, and the bias block's XNP comes next.
 
+Attempts on loop closure
+------------------------
+
+The remedies of ``shared/architecture.md`` (section "Excess and distortion
+over corners and samples") were reviewed before any was built
+(``doc/design_review.rst``, "Review of the loop-closure change", Y1 to Y17).
+Two trials of the first remedy, the top mirror and the PMOS cascodes out of
+triode at the ff corners, were run on scratch copies of commit cd8ffba.
+In each, ``sizing/size.tcl`` was changed, the schematics were typed out
+again and ``bench/qosc/lag.sp`` was run at the five corners through
+``bench/run.tcl``. Neither was kept, and the committed design is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Change
+     - Figures (lag.sp)
+     - Cost
+   * - A
+     - mirror L 0.5 um at 3 uA/um, the vcp replica at the mirror's own
+       density (1.24/0.5 um in place of 0.42/0.35 um)
+     - Q1 at +41 mV at ff_hot, but M1 or M2 in triode at four corners at
+       the 20 MHz bias (-26 to -80 mV) and at every corner at the top;
+       loop lag 9.93 deg at ff_hot
+     - the replica now leaves M1 too little Vsd at every corner
+   * - B
+     - mirror L 0.5 um, Q1 and Q2 at four times the width (59.55 um), the
+       vcp replica as committed
+     - Q1 still at -101 mV at ff_hot; the lone transconductor's f_z falls
+       to 152 MHz and the loop lag rises to 14.6 deg there; C1 in triode at
+       the top at ss_cold (-79 mV) and ss_hot (-60 mV)
+     - the small-signal top of the sweep falls to 34.2 MHz (ss_cold) and
+       33.2 MHz (ss_hot) from 40.4 and 37.3 MHz, and the transconductor's
+       characterisation fails at ss_cold at 32 uA
+
+Between the two trials the replica sets too much and too little Vsd on M1,
+which is review finding Y3: the replica must hold Vsd - Vdsat near 60 mV
+while Vdsat ranges over the corners, and the headroom at the top of the
+sweep (Y1, Y2) must be settled first.
+
 Known weaknesses
 ----------------
 
