@@ -652,9 +652,11 @@ been built, so every finding is open.
      - The same, with out at VCM and at VCM +- 115 mV.
    * - Y3
      - No density at L = 0.35 um gets Q1 to 50 mV at ff_hot (Vth of M1
-       0.093 V). L = 0.5 um with Q1 and Q2 at four times the width gives
-       +48 and +73 mV in the review's runs, with the x-node pole at
-       0.55 GHz.
+       0.093 V). L = 0.5 um with Q1 and Q2 at four times the width, with
+       vcp holding M1 at Vdsat + 60 mV, gives +48 and +73 mV in the
+       review's runs, with the x-node pole at 0.55 GHz. With the committed
+       vcp replica the same geometry leaves Q1 at -101 mV (trial B of
+       ``doc/qosc.rst``).
      - Risks thd_i, thd_q and quadrature at ff_hot.
      - One table of the Q1 margin at ff_hot, x at the ss_cold top and the
        x-node pole, and a vcp replica shown to hold Vsd - Vdsat near 60 mV.
