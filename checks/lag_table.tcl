@@ -2,11 +2,7 @@
 # writes the tables of the loop's lag, the triode margins and the node capacitance
 # from the run logs that signoff leaves for the lag bench, RUNS/CORNER_cload_50f/run.log
 source [file join [file dirname [info script]] list_table.tcl]
-
-proc stop {message} {
-    puts stderr "lag_table.tcl: $message"
-    exit 1
-}
+source [file join [file dirname [info script]] .. sizing corners.tcl]
 
 proc slurp {path} {
     set handle [open $path]
@@ -19,15 +15,7 @@ if {[llength $argv] != 2} {
     stop "usage: tclsh checks/lag_table.tcl RUNS OUT.rst"
 }
 lassign $argv runs out
-
-set corners_path signoff/corners.toml
-if {![file isfile $corners_path]} {
-    stop "$corners_path is missing"
-}
-set corners [lmap {match name} [regexp -all -inline -line {^name\s*=\s*"([^"]+)"} [slurp $corners_path]] {set name}]
-if {[llength $corners] == 0} {
-    stop "$corners_path names no corner"
-}
+set corners [corner_names]
 
 set devices {xt1 xt2 xa1 xa2 xb1 xb2 xm1 xm2 xq1 xq2 xc1 xc2 xs1 xs2}
 set poles {sa sb fa fb x y1 y2}

@@ -802,7 +802,7 @@ standard deviation of 0.053 at the bottom of the sweep and 0.027 at the tt
 gm2, the three gm3 units, the two gm4 units, the limiter, the VCM reference,
 the bias block, the hold devices HI and HQ, and the loop's MiM capacitors C1
 and C2. The bench holds both nodes at VCM and finds the excess as
-``excess.sp`` does (``bench/qosc/excess_root.inc``), at the bottom (2.2 uA)
+``excess.sp`` does (``bench/qosc/loop_passes.inc``), at the bottom (2.2 uA)
 and at the tt 20 MHz bias (8.31 uA). ``bench/qosc/excess_groups.tcl`` flattens
 the netlists, writes the moves for the bench, runs it and sums the result.
 

@@ -4,6 +4,7 @@
 .include $ROOT/bench/qosc/held_nodes.inc
 
 .control
+set bench_root = $ROOT
 * each node held at VCM; 1 V ac on one node gives a column of the admittance
 * matrix, and the loop's poles are the roots of its determinant with each
 * diagonal taken as G + sC and the off-diagonal product held at its value at the
@@ -11,10 +12,8 @@
 foreach current $sweep_low $sweep_mid $sweep_high
   alter ibias = $current
   set frequency = 20e6
-  foreach pass 1 2 3
-    source $ROOT/bench/qosc/admittance.inc
-    source $ROOT/bench/qosc/loop_pole.inc
-  end
+  set passes = ( 1 2 3 )
+  source $ROOT/bench/qosc/loop_passes.inc
   let value = $current * 1e6
   echo "ibias $&value uA"
   print loop_epsilon loop_mhz loop_lag_deg

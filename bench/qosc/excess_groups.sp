@@ -16,7 +16,7 @@ foreach current $sweep_low $sweep_mid
   alter ibias = $current
   set frequency = 20e6
   set passes = ( 1 2 3 )
-  source $ROOT/bench/qosc/excess_root.inc
+  source $ROOT/bench/qosc/loop_passes.inc
   let value = $current * 1e6
   echo "nominal $point $&value $&loop_epsilon $frequency"
 
@@ -27,7 +27,7 @@ foreach current $sweep_low $sweep_mid
   * two passes more, as each step runs them, give the excess that a step of
   * zero would print
   set passes = ( 1 2 )
-  source $ROOT/bench/qosc/excess_root.inc
+  source $ROOT/bench/qosc/loop_passes.inc
   set nominal_frequency = $frequency
   echo "settled $point $&loop_epsilon"
   destroy all

@@ -435,7 +435,7 @@ foreach name $mc_groups {
             lappend actions "let value = \$base_$index + ($z) * (\$step_$index)" "alter $reference = \$&value"
         }
         lappend actions "set frequency = \$nominal_frequency" "set passes = ( 1 2 )" \
-            "source \$bench_root/bench/qosc/excess_root.inc" "echo \"sample $name $draw \$&loop_epsilon\"" "destroy all"
+            "source \$bench_root/bench/qosc/loop_passes.inc" "echo \"sample $name $draw \$&loop_epsilon\"" "destroy all"
         foreach index $indices {
             lappend actions "alter [reference [lindex $elements $index]] = \$base_$index"
         }

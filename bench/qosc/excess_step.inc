@@ -11,7 +11,7 @@ let value = $element
 set plus_read = $&value
 set frequency = $nominal_frequency
 set passes = ( 1 2 )
-source $bench_root/bench/qosc/excess_root.inc
+source $bench_root/bench/qosc/loop_passes.inc
 set epsilon_plus = $&loop_epsilon
 destroy all
 
@@ -20,7 +20,7 @@ alter $element = $&value
 let value = $element
 set minus_read = $&value
 set frequency = $nominal_frequency
-source $bench_root/bench/qosc/excess_root.inc
+source $bench_root/bench/qosc/loop_passes.inc
 set epsilon_minus = $&loop_epsilon
 destroy all
 

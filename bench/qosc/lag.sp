@@ -48,6 +48,7 @@ Vcload cload_node 0 {cload}
 Vexponent exponent_node 0 {tune_exponent}
 
 .control
+set bench_root = $ROOT
 op
 let value = v(exponent_node)
 set exponent = $&value
@@ -68,10 +69,8 @@ while $step lt 8
   set step = $&step
   alter ibias = $current
   set frequency = 20e6
-  foreach pass 1 2 3
-    source $ROOT/bench/qosc/admittance.inc
-    source $ROOT/bench/qosc/loop_pole.inc
-  end
+  set passes = ( 1 2 3 )
+  source $ROOT/bench/qosc/loop_passes.inc
   let value = loop_mhz
   set mhz = $&value
   echo "lag: trim step $step at ibias $current A, $mhz MHz"
@@ -114,36 +113,24 @@ foreach current $current $sweep_high
 
   * margins from triode of every device of gm1 and gm2
   let triode_least = 1e9
-  foreach device $pfets
-    let margin = (abs(@m.xdut.xgm1.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xgm1.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    let value = margin
-    echo "triode_gm1_{$device} = $&value"
-    if margin lt triode_least
-      let triode_least = margin
-      set triode_device = "gm1 $device"
+  foreach ota 1 2
+    foreach device $pfets
+      let margin = (abs(@m.xdut.xgm{$ota}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xgm{$ota}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+      let value = margin
+      echo "triode_gm{$ota}_{$device} = $&value"
+      if margin lt triode_least
+        let triode_least = margin
+        set triode_device = "gm$ota $device"
+      end
     end
-    let margin = (abs(@m.xdut.xgm2.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xgm2.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    let value = margin
-    echo "triode_gm2_{$device} = $&value"
-    if margin lt triode_least
-      let triode_least = margin
-      set triode_device = "gm2 $device"
-    end
-  end
-  foreach device $nfets
-    let margin = (abs(@m.xdut.xgm1.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xgm1.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-    let value = margin
-    echo "triode_gm1_{$device} = $&value"
-    if margin lt triode_least
-      let triode_least = margin
-      set triode_device = "gm1 $device"
-    end
-    let margin = (abs(@m.xdut.xgm2.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xgm2.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-    let value = margin
-    echo "triode_gm2_{$device} = $&value"
-    if margin lt triode_least
-      let triode_least = margin
-      set triode_device = "gm2 $device"
+    foreach device $nfets
+      let margin = (abs(@m.xdut.xgm{$ota}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xgm{$ota}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+      let value = margin
+      echo "triode_gm{$ota}_{$device} = $&value"
+      if margin lt triode_least
+        let triode_least = margin
+        set triode_device = "gm$ota $device"
+      end
     end
   end
   let value = triode_least
@@ -193,12 +180,8 @@ foreach current $current $sweep_high
 
   * the loop's pole, then the admittances once more at its frequency
   set frequency = 20e6
-  foreach pass 1 2 3
-    source $ROOT/bench/qosc/admittance.inc
-    source $ROOT/bench/qosc/loop_pole.inc
-  end
-  source $ROOT/bench/qosc/admittance.inc
-  source $ROOT/bench/qosc/loop_pole.inc
+  set passes = ( 1 2 3 4 )
+  source $ROOT/bench/qosc/loop_passes.inc
   let value = loop_lag_deg
   set lag_loop = $&value
   let value = loop_mhz
