@@ -1,5 +1,6 @@
 # run_folder ROOT DECK CORNER PARAMS CELL_FILES: the run folder of bench/run.tcl,
-# sourced by it and by scripts that write files beside run.sp before a run
+# sourced by it and by scripts that write files beside run.sp before a run; the
+# folders lie under build/bench, or under BENCH_RUNS where the environment sets it
 
 proc run_folder {root deck corner params cell_files} {
     set name $corner
@@ -18,5 +19,9 @@ proc run_folder {root deck corner params cell_files} {
         }
         append name [string range $tails 0 119] _[format %08x [zlib crc32 [join $paths \n]]]
     }
-    return [file join $root build bench [file rootname [file tail $deck]] $name]
+    set runs [file join $root build bench]
+    if {[info exists ::env(BENCH_RUNS)] && $::env(BENCH_RUNS) ne ""} {
+        set runs [file normalize $::env(BENCH_RUNS)]
+    }
+    return [file join $runs [file rootname [file tail $deck]] $name]
 }

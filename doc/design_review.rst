@@ -773,3 +773,150 @@ quadrature with a fixed lead (inside 3 deg with thin margin), the
 low-pass ripple (under 1 mV), and the sleep current with en-driven gates.
 Y8 and the budget of Y7 rest on hand calculation only; the others on the
 review's own runs as well.
+
+Review of the fourth revision
+-----------------------------
+
+After commit 13a293d the plan gained two runs on the limiter's knee devices
+and on a smaller C, a section on the layout of the transconductor, and a CI
+budget for the layouts (``shared/design-review.md``, Z1 to Z5). One reviewer
+saw the requirements, the plan, the project's documents and sizing, and ran
+single-device operating points. The covering runs below are this project's.
+No knee size and no layout is tried in this project's issue on the diodes'
+knees, so Z1, Z3, Z4 and Z5 stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 12 24 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - Z1
+     - Knee devices at L = 0.15 um need 79 to 107 mV more Vgs at the knee
+       current than at 0.5 um, so VREF_L at the top of the sweep at ss_cold
+       falls to -0.022 V against its 0.08 V floor and the ss_cold VCM window
+       has no solution.
+     - Blocks vref_l_margin and vcm_window_ss_cold.
+     - The short knee devices are withdrawn. Any knee size is first run
+       through the limiter, window and VCM benches at ss_cold.
+     - ``bench/qosc/limiter.sp``, ``window.sp`` and ``vcm.sp`` at ss_cold
+       for every knee size tried (signoff runs them at every corner). With
+       today's 240/0.5 um devices, ``tclsh bench/run.tcl`` of the three at
+       ss_cold gives VREF_L margins of +65.4, +35.8 and +13.0 mV at the
+       bottom, the 20 MHz bias and the top, VCM of 426.8 mV and an upper
+       window edge of 475 mV. No other size has been tried.
+   * - Z2
+     - knee_centre reads the replica nodes a and s, which the reference
+       amplifiers hold at vhi and vlo, so an offset of D1 from XRL or of D2
+       from XRH moves the true knee and not the figure.
+     - Risks thd_i_mc.
+     - The centre of the diodes' own knees less the replicas' centre is
+       printed over the 30 samples beside knee_centre_mc, and the knee
+       devices are sized by it.
+     - ``bench/qosc/knees.sp`` and the rows diode_knee_centre and
+       diode_knee_centre_mc (``doc/qosc.rst``, "Diode knees against their
+       replicas"): 1.70 mV sigma at the 20 MHz bias in 30 samples, 1.51 mV
+       at most over the corners. The test ``knees_diode_centre_delvto``
+       (5 mV of delvto on D1 moves the centre by 2.46 mV and the replicas'
+       centre by under 0.1 mV) and the fault ``knee_diode_from_replica``.
+   * - Z3
+     - One n+ ring around both pairs of the doublet joins their bodies sa
+       and sb, which fails LVS; a p+ ring fails the ring check, and a
+       separate vdd ring needs 1.27 um of n-well spacing.
+     - Blocks LVS of ota.
+     - Each pair of the doublet has its own ring in its own well, and the
+       generator refuses one body ring over cells whose bodies differ.
+     - The transconductor's layout issue: LVS of ota with sa and sb apart,
+       the ring check on its GDS, and a refusal test. Not built yet.
+   * - Z4
+     - The unit of gm3 and gm4 has one narrow finger of 0.54 um and one wide
+       of 2.69 um, which cannot share a centroid, its mirror is one 0.42 um
+       finger, and the tails have 80 fingers against the mirror primitive's
+       64 in one row.
+     - Blocks the layout of ota_unit as sized.
+     - Every matched device has two fingers of 0.42 um or more, and tails
+       over 64 fingers take a two-row form of the mirror primitive.
+     - The transconductor's layout issue: a refusal test for a one-finger
+       ratioed pair and the unit's rows after resizing. Not built yet.
+   * - Z5
+     - CI reaches about 58 minutes on two cores before the DRC, LVS and
+       extraction of seven layouts.
+     - Risks the 60-minute limit.
+     - The first layout issue times one extracted run20 against the
+       schematic one and projects CI on two cores.
+     - The CI time on two cores in each layout issue's closing note. This
+       issue's own CI time is in its closing note.
+
+Review of the runs at ff_hot
+----------------------------
+
+Four runs at ff_hot first read the second harmonic there as the NMOS side
+compressing. Transients of the transconductors' inner nodes then placed its
+cause in the diode side of the top mirror, which is cut off at one peak of
+the ff_hot swing (``shared/design-review.md``, W1 to W5). W4 is covered by
+the least Vsg rows of this project. W1, W2, W3 and W5 are covered by runs of
+the issue on loop closure, which are not made yet, so they stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 12 24 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - W1
+     - At ff_hot M1 and Q1 together have 121 mV less than their two Vdsat,
+       so raising vcp moves the triode from Q1 to M1. A VCM raised by
+       120 mV leaves M2 and Q2 58 mV above their two Vdsat at Q's peak,
+       where 100 mV is needed.
+     - Risks thd_i, thd_q and tuning_high at ff_hot.
+     - A VCM raise is no remedy until an output-branch bound (VCM plus the
+       node's offset plus its peak at most vdd - Vdsat(M2) - Vdsat(Q2) -
+       100 mV, at three sweep points) is part of the window.
+     - ``bench/qosc/lag.sp`` margins with the outputs at VCM plus offset
+       plus and minus the peak, at the ff corners and three sweep points,
+       in the issue on loop closure. Not run yet.
+   * - W2
+     - A VCM that follows the input pair's headroom rises 66 to 82 mV at
+       ss_hot too, leaving M2 and Q2 23 to 42 mV over their Vdsat at the
+       ss_hot top, where tuning_high already misses.
+     - Risks tuning_high at ss_hot.
+     - A VCM change is specific to the ff corners or capped at the ss_hot
+       output-branch bound.
+     - ``bench/qosc/vcm.sp`` at five corners and three sweep points beside
+       the lag.sp margins, in the issue on loop closure. Not run yet.
+   * - W3
+     - Such a reference fed from ibias lowers VCM by 15 to 19 mV at the
+       ss_cold top, which puts VREF_L 2 to 8 mV under its floor.
+     - Blocks vref_l_margin if built so.
+     - Its replica current does not follow ibias, or ss_cold keeps the
+       divider, or the VREF_L servo comes first.
+     - ``bench/qosc/vcm.sp`` and ``limiter.sp`` at three sweep points, in
+       the issue on loop closure. Not run yet.
+   * - W4
+     - The VCM run cannot tell the output cascode C2 from the doublet's wide
+       devices, and ff_cold and the ff_hot 1.14 V crossing run against an
+       NMOS-side reading.
+     - Risks the remedy being built for the wrong device.
+     - The least Vsg of each mirror diode over the cycle orders the cases
+       with their second harmonic.
+     - Rows least_vsg_gm1, least_vsg_gm2 and their 30-sample rows, printed
+       by ``bench/qosc/run20.sp`` through ``bench/qosc/least_vsg.inc``
+       (``doc/qosc.rst``, "Least Vsg of the mirror diodes"): 72.9 and
+       36.3 mV at ff_hot, 209.5 and 221.1 mV at ff_cold, 327.2 and 336.3 mV
+       at tt, in the order of the even part of THD of I. The second method
+       (``least_vsg_against_the_device``) and the fault
+       ``least_vsg_whole_run``. The ff_hot 1.14 V crossing is not run here.
+   * - W5
+     - The cube law of the second harmonic against amplitude rests on two
+       points that also differ in excess, and every reading predicts over
+       3 % at the tt amplitude from the second harmonic alone.
+     - Degrades margin, risks thd_i at ff.
+     - A sweep of the amplitude at fixed excess and of the excess at fixed
+       knees, four points each at ff_hot and ff_cold, before any remedy.
+     - The two sweeps, in the issue on loop closure. Not run yet.

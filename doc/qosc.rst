@@ -618,14 +618,26 @@ and v(a) - v(vref_l) 12.4 mVpp, ``vref_h`` 38.3 mVpp and v(vref_h) - v(s)
 gate-source voltage lies under that of the knee by n U_T ln I0(V / n U_T)
 for a ripple of V peak, about 0.2 mV for 6 mV at ff_hot (n of about 1.4, U_T
 of 30.9 mV). The means of v(a) and v(s) are therefore the means of the two
-knees to within that. In the samples the mismatch of each diode to its
-replica, and of XMD to XMS, enters the figure and is not separated here.
+knees to within that. The reference amplifiers hold v(a) at vhi and v(s) at
+vlo, so the figure sees their offsets, the taps and the mean of ``out_i``. It
+does not see an offset of D1 from XRL or of D2 from XRH, nor an error of the
+knee currents of XKL and of XMD and XMS: these move the diodes' own knees and
+not the replica nodes. They are printed apart, in the section below.
 
 The other benches and the tests' ideal loops leave ``meas_knees`` unset and
 have no knee figure. Where it is set, a name that is not a node of the run,
 a count of names other than two, or an upper knee below the lower one gives
 an ``error: measure.inc:`` line and no knee figure, and ``run20.sp`` says
 that it prints none, so the rows fail.
+
+A step inside the measurement that fails ends it in the same way, with
+``meas_ok`` at 0, no figure and one line of reason. ngspice numbers the
+vectors of ``fourier`` by its calls in the whole session, so after a
+``fourier`` that a bench runs on its own, ``measure.inc`` finds none under the
+names that it counts, in that call and every later one, and says so in an
+``error: measure.inc:`` line. ``growth.inc`` ends its fit in the same way, for
+example on a half-cycle held exactly at ``growth_level``, whose peak of 0 V
+has no logarithm.
 
 The limit comes from the two reviews. In the third review (D2) THD of I
 moves by 0.8 to 1.7 points when both knees shift by 10 to 20 mV against the
@@ -684,6 +696,146 @@ every row of both sections. The ripple,
 the means at ff_hot and the waveform of the fit are from the copy of
 ``run20.sp`` with probes and a ``write`` of the section above.
 
+Diode knees against their replicas
+----------------------------------
+
+``bench/qosc/knees.sp`` holds ``out_i`` on VCM through a source, as
+``limiter.sp`` does, on the bias block, one transconductor, the VCM reference
+and the limiter. At the bottom of the sweep, the corner's own 20 MHz bias
+(``bench/ota/search.inc``) and the top, ``bench/qosc/knees.inc`` reads the
+replica nodes v(a) and v(s) at the operating point and finds each knee where
+the current into ``out_i`` equals the knee current, knee_fraction times
+ibias. In a probe copy of the bench at tt (not kept), the other diode
+carried 0.1 to 3.3 nA a few millivolts from each knee at the three points,
+under 0.2 % of the current there, so each knee is its own diode's within
+about 0.1 mV.
+A sweep of Vo in 10 mV steps finds the step that holds the knee and one of
+1 mV steps over that step places it, which gives the same knees as the
+former sweep of 1 mV steps over 0.3 V in a fifth of its points. Vo is read
+back as v(out_i) - v(vcm) because the limiter's current moves the vcm node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - knee_hi_mv, knee_lo_mv
+     - the diodes' knees above and below VCM (rows knee_high and
+       knee_low, also printed by ``limiter.sp``)
+   * - replica_hi_mv, replica_lo_mv
+     - v(a) - VCM and VCM - v(s) at the operating point
+   * - diode_centre_signed_mv
+     - the centre of the diodes' knees less the centre of the replicas'
+       knees
+   * - diode_centre_mv
+     - its magnitude (rows diode_knee_centre and diode_knee_centre_mc)
+
+The sum of knee_centre_signed_mv and diode_centre_signed_mv is the centre of
+the diodes' own knees against the mean of ``out_i``. The two benches draw
+their samples on different netlists, so sample N of one is not sample N of
+the other, and the two figures add in their deviations only.
+
+In ``signoff run build/try/i21.toml --only spec``, a copy of
+``signoff/qosc.toml`` with only the run20 and knees benches and the rows of
+this and the next section, on the schematic netlists of the working tree
+after commit 13a293d with these benches, the diodes' centre lies within
+1.51 mV of the replicas' at every corner and sweep point (ss_cold at the
+top). Over the 30 samples the signed figure has the deviations below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Mean
+     - Sigma
+     - Range
+   * - bottom of the sweep
+     - -0.02 mV
+     - 1.86 mV
+     - -3.55 to 4.70 mV
+   * - 20 MHz bias
+     - -0.32 mV
+     - 1.70 mV
+     - -3.42 to 4.20 mV
+   * - top of the sweep
+     - -0.42 mV
+     - 1.52 mV
+     - -3.09 to 3.85 mV
+
+The sigma of 1.70 mV at the 20 MHz bias is the part of the knee centre that
+knee_centre_mc cannot see. Against the sigma of 9.9 mV of knee_centre_mc in
+the same run it adds little today, but once gm1's offset is removed it takes
+a third of the 5 mV limit at one sigma, so the knee devices and the knee
+current mirrors must be sized by the sum of both figures. The rows stay
+stretch rows with no limit until the issue on loop closure, which resizes
+those devices, splits the 5 mV between them.
+
+The test ``knees_diode_centre_delvto`` runs the bench at tt on the schematic
+limiter with 5 mV of delvto on D1 alone and then on D2 alone. D1's shift
+moves the upper knee by 4.90 mV and the centre by 2.46 mV at each point,
+and the replicas' centre by less than 0.1 mV. D2's source is ``out_i``, so
+its body effect lets the lower knee fall by only 4.14 to 4.19 mV, and the
+centre falls by half of that. The fault ``knee_diode_from_replica`` takes
+the diodes' knees from the replica nodes, and the test fails on it. The
+tests ``knees_diode_centre_both_orders`` (replica stand-ins 10 mV out on
+either side give -5 and +5 mV) and ``knees_without_replicas`` (a limiter
+without the nodes prints its knees, no centre, and a ``knees:`` line) hold
+the arithmetic on the stand-in limiter.
+
+Least Vsg of the mirror diodes
+------------------------------
+
+M1 is the diode side of each transconductor's top mirror, with its source
+on vdd and its gate on x. When M1 cuts off at one peak of the swing, the
+mirror's output follows on one half-cycle only, and the second harmonic
+follows it (``shared/design-review.md``, W4). ``bench/qosc/least_vsg.inc``
+takes the least of v(vdd) - v(x) over the ten periods that ``measure.inc``
+measured, and ``run20.sp`` prints it for gm1 and gm2 in its measured run
+(least_vsg_gm1_mv and least_vsg_gm2_mv, stretch rows at the five corners and
+in the 30 samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm1
+     - gm2
+   * - tt
+     - 327.2 mV
+     - 336.3 mV
+   * - ss_cold
+     - 655.5 mV
+     - 687.3 mV
+   * - ss_hot
+     - 430.2 mV
+     - 442.6 mV
+   * - ff_cold
+     - 209.5 mV
+     - 221.1 mV
+   * - ff_hot
+     - 72.9 mV
+     - 36.3 mV
+
+In the 30 samples gm1 ranges from 225.9 to 414.1 mV and gm2 from 260.8 to
+430.4 mV. These figures are from the same run as the section above. The
+corners fall in the same order by the least Vsg as by the even part of THD
+of I, which falls from 6.52 % at ff_hot through 3.04 % at ff_cold, 1.97 % at
+tt and 1.95 % at ss_hot to 1.54 % at ss_cold.
+
+The test ``least_vsg_against_the_device`` is the second method. It runs the
+loop at tt at the 20 MHz bias of the sizing and reads, over the same
+periods, the least of each M1's own vgs from the model, which BSIM4 gives as
+a positive source-gate voltage for an on pfet. The two agree within 0.2 mV
+(310.3 against 310.1 mV for gm1, 319.6 against 319.4 mV for gm2), and they
+differ by 9 mV between gm1 and gm2, so a swap of the two, of a node or of
+the sign fails the test's 1 mV. The tests
+``least_vsg_known_answer_both_orders`` (stand-in gates with least values of
+200 and 250 mV in both orders, and dips before the measured periods that
+must not count), ``least_vsg_refuses_bad_input`` (a missing node, a list
+that is not of triples, no list, and a run that ``measure.inc`` could not
+measure) and ``run20_least_vsg`` hold the measurement, and the fault
+``least_vsg_whole_run`` takes the least over the whole run.
+
 Lag by pole and device
 ----------------------
 
@@ -734,6 +886,9 @@ prints the figures below.
        VCM on the loop's bias lines, all are driven at once, and the
        imaginary part of each current over omega is the load's capacitance;
        the parts and the whole node (cap_i_ff, cap_q_ff) are printed
+   * - lag_vcm_mv
+     - the level of the load copies, set to the loop's own VCM from its
+       operating point at each point
 
 The rest holds the lag that a capacitance to ground cannot reach, that is
 capacitance between two moving nodes, such as the input pair's gate-source
@@ -742,6 +897,14 @@ capacitance from the driven input to its tail node. The test
 within 1 %, the MiM to the kit's 2 fF/um2 on (W + 0.15 um)(L + 0.15 um)
 within 1 %, each pole's two shares within 0.03 deg or 10 %, and the loop's
 lag to the prediction within 0.5 deg, at tt.
+
+The hold copy takes its size from hold_w, hold_l and hold_nf in
+``sizing/params.spice``. ``lag_bench_parts_and_second_ways`` also holds that
+size to XHI of the loop's netlist, the copy's capacitance within 10 % to the
+model's own drain overlap, junction and intrinsic terms at the loop's VCM
+(``tests/cases/lag_hold.sp``), and lag_vcm_mv to the loop's VCM within 1 mV.
+Without hold_w the bench stops before any figure (test
+``lag_bench_refuses_params_without_hold``).
 
 The tables below are from the lag bench's run logs of ``.ci/run`` on a
 clean clone of commit 033c28d (``signoff run signoff/qosc.toml`` on the
@@ -1008,7 +1171,8 @@ Known weaknesses
   in 21 of 30 samples against 5 mV, because the knees sit near VCM and the
   mean of ``out_i`` at VCM plus the offset of gm1 (listed).
 - The replica nodes give the knees in the mean, not at every instant, and
-  the mismatch of each diode to its replica enters knee_centre_mc. An
+  knee_centre_mc does not hold the offsets of the diodes from their
+  replicas (diode_knee_centre_mc prints them apart). An
   extracted limiter must keep the nets ``a`` and ``s`` reachable as
   ``xdut.xlim.a`` and ``xdut.xlim.s``, or run20 prints no knee figure.
 - ``bench/qosc/lag.sp`` takes each corner's 20 MHz bias from the

@@ -6,9 +6,20 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source layout/primitive.tcl
 
-set work [file join $root build tests]
+# each run works in build/tests/PID, and its benches run there too, so that two
+# runs in one tree stay apart; folders of runs that have ended are removed
+set runs [file join $root build tests]
+file mkdir $runs
+foreach entry [glob -nocomplain -directory $runs *] {
+    set name [file tail $entry]
+    if {![regexp {^[0-9]+$} $name] || ![file exists /proc/$name]} {
+        file delete -force $entry
+    }
+}
+set work [file join $runs [pid]]
 file delete -force $work
 file mkdir $work
+set env(BENCH_RUNS) [file join $work bench]
 
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
@@ -743,7 +754,7 @@ test device_runner_refuses_bad_input {
 
 # two runs at once of one deck and corner, with cell files of one name in two folders
 test bench_runs_apart_by_cell_file {
-    set runs [file join $::root build bench run_folder_deck]
+    set runs [file join $::env(BENCH_RUNS) run_folder_deck]
     file delete -force $runs
     set cells [dict create low tests/cases/run_folder_low/divider.spice high tests/cases/run_folder_high/divider.spice]
     set channels {}
@@ -781,7 +792,7 @@ test bench_runs_apart_by_cell_file {
 
 # two cell files of 200-character names would make a run folder name past 255 bytes
 test bench_run_folder_long_cell_names {
-    set runs [file join $::root build bench run_folder_deck]
+    set runs [file join $::env(BENCH_RUNS) run_folder_deck]
     file delete -force $runs
     set long [string repeat d 199]
     set first [file join $::work ${long}1.spice]
@@ -799,6 +810,27 @@ test bench_run_folder_long_cell_names {
     check {[regexp {^tt_d{119}_[0-9a-f]{8}$} $name]} "run folder $name is not tt, 119 characters of the names and a checksum"
 }
 
+# two test runs started together in this tree, each with a bench run and
+# measurement decks; both must pass and leave this run's folder in place
+test test_runs_apart {
+    set names {bench_runs_apart_by_cell_file measure_knee_centre_both_orders ota_gm_known_answer}
+    set channels {}
+    foreach side {first second} {
+        lappend channels $side [open "|tclsh tests/run.tcl $names 2>@1"]
+    }
+    foreach {side channel} $channels {
+        set output($side) [read $channel]
+        set status($side) [catch {close $channel} message($side)]
+        spit [file join $::work test_runs_$side.out] $output($side)
+    }
+    foreach side {first second} {
+        check {!$status($side)} "$side run failed: [lindex [split [string trim $output($side)] \n] end]"
+        check {[regexp -line "^[llength $names] passed, 0 failed$" $output($side)]} \
+            "$side run: [lindex [split [string trim $output($side)] \n] end]"
+    }
+    check {[file isdirectory $::work]} "the runs removed this run's folder $::work"
+}
+
 # transconductor benches
 
 # a cell file from tests/cases with its placeholders filled, named .spice for bench/run.tcl
@@ -809,7 +841,7 @@ proc cell_file {name case {values {}}} {
 }
 
 # a bench of bench/ota through bench/run.tcl at tt; the deck is copied under the
-# case's name so that each case runs in its own folder, build/bench/tests_NAME
+# case's name so that each case runs in its own folder, BENCH_RUNS/tests_NAME
 proc ota_bench {bench name params cells} {
     lassign [bench_case bench/ota/$bench.sp $name $params $cells] status output
     check {$status == 0} "$name: bench/run.tcl failed: [lindex [split $output \n] end]"
@@ -1403,6 +1435,7 @@ proc qosc_bench {bench name cells {deck_map {}}} {
 }
 
 proc stand_ins {name values} {
+    set values [dict merge {@REPLICA@ {} @REPLICA_HI@ 0 @REPLICA_LO@ 0} $values]
     return [list [cell_file ${name}_bias bias_ideal] [cell_file ${name}_ota ota_ideal {@OFFSET@ 0 @RO@ 1g}] \
         [cell_file ${name}_vcm vcm_ideal $values] [cell_file ${name}_limiter limiter_ideal $values]]
 }
@@ -1476,6 +1509,85 @@ test limiter_bench_wake_known_answer {
     }
 }
 
+# the stand-in's diode knees lie as far beyond their references on either side, so
+# their centre is that of the references, and replicas placed 10 mV further out on
+# one side put the replicas' centre 5 mV that way
+test knees_diode_centre_both_orders {
+    foreach {case values expected} {
+        upper {@REPLICA_HI@ 0.01} -5
+        lower {@REPLICA_LO@ 0.01} 5
+        both {@REPLICA_HI@ 0.004 @REPLICA_LO@ 0.004} 0
+    } {
+        set name knees_$case
+        lassign [qosc_bench knees $name [stand_ins $name [concat {@TAU@ 0.1n @MOVE_L@ 0 @MOVE_H@ 0} $values]]] \
+            status output
+        check {$status == 0} "$case: knees.sp failed: [lindex [split $output \n] end]"
+        foreach name {diode_centre_signed_mv diode_centre_mv knee_hi_mv replica_hi_mv} {
+            check {[llength [figure_values $output $name]] == 3} "$case: $name printed [llength [figure_values $output $name]] times"
+        }
+        foreach signed [figure_values $output diode_centre_signed_mv] value [figure_values $output diode_centre_mv] {
+            check {[near $signed $expected 0.02]} "$case: diode_centre_signed_mv = $signed, expected $expected"
+            check {[near $value [expr {abs($expected)}] 0.02]} "$case: diode_centre_mv = $value, expected [expr {abs($expected)}]"
+        }
+    }
+}
+
+# a limiter without replica nodes prints its knees and says why it prints no centre
+test knees_without_replicas {
+    lassign [qosc_bench knees knees_no_replica [stand_ins knees_no_replica {@TAU@ 0.1n @MOVE_L@ 0 @MOVE_H@ 0 @REPLICA@ *}]] \
+        status output
+    check {[llength [figure_values $output knee_hi_mv]] == 3} "knee_hi_mv printed [llength [figure_values $output knee_hi_mv]] times"
+    foreach name {diode_centre_signed_mv diode_centre_mv replica_hi_mv replica_lo_mv} {
+        check {[llength [figure_values $output $name]] == 0} "a limiter without replicas printed $name"
+    }
+    check {[regexp -line {^knees: no replica nodes xlim.a and xlim.s in the limiter, no replica or diode centre figure$} $output]} \
+        "no word on the missing replicas"
+}
+
+# the schematic limiter at tt with 5 mV of delvto on D1 alone, then on D2 alone: the
+# upper knee rises by about 5 mV and the diodes' centre by about 2.5 mV; D2's source
+# is out_i, so its body effect lets the lower knee fall by less, 4.1 to 4.2 mV at tt,
+# and the centre falls by half of that; the replicas do not move
+test knees_diode_centre_delvto {
+    set cells [lmap cell {bias ota vcm limiter} {file join build netlist $cell.spice}]
+    set channels {}
+    foreach {case device} {none {} d1 xd1 d2 xd2} {
+        set deck [file join $::work knees_delvto_$case.sp]
+        set text [slurp bench/qosc/knees.sp]
+        if {$device ne ""} {
+            set alter "alter @m.xlim.$device.msky130_fd_pr__nfet_01v8_lvt\[delvto\] = 0.005"
+            set text [string map [list "\nset point = 0\n" "\n$alter\nset point = 0\n"] $text]
+        }
+        spit $deck $text
+        lappend channels $case [open "|tclsh bench/run.tcl $deck tt $cells 2>@1"]
+    }
+    foreach {case channel} $channels {
+        set output [read $channel]
+        set status [catch {close $channel} message]
+        spit [file join $::work knees_delvto_$case.out] $output
+        check {!$status} "$case: knees.sp failed: $message"
+        foreach name {knee_hi_mv knee_lo_mv replica_hi_mv replica_lo_mv diode_centre_signed_mv} {
+            set values($case,$name) [figure_values $output $name]
+            check {[llength $values($case,$name)] == 3} "$case: $name printed [llength $values($case,$name)] times"
+        }
+    }
+    foreach {case knee low high sign} {d1 knee_hi_mv 4.7 5.3 1 d2 knee_lo_mv 3.5 5.3 -1} {
+        foreach point {0 1 2} {
+            set moved [expr {[lindex $values($case,$knee) $point] - [lindex $values(none,$knee) $point]}]
+            check {$moved >= $low && $moved <= $high} "$case, point $point: $knee moved $moved mV, expected $low to $high"
+            set centre [expr {[lindex $values($case,diode_centre_signed_mv) $point] - [lindex $values(none,diode_centre_signed_mv) $point]}]
+            set expected [expr {$sign * $moved / 2}]
+            check {[near $centre $expected 0.1]} "$case, point $point: the diodes' centre moved $centre mV, expected $expected"
+            if {$case eq "d1"} {
+                check {[near $centre 2.5 0.15]} "d1, point $point: the diodes' centre moved $centre mV, expected about 2.5"
+            }
+            set replica [expr {([lindex $values($case,replica_hi_mv) $point] - [lindex $values($case,replica_lo_mv) $point]
+                - [lindex $values(none,replica_hi_mv) $point] + [lindex $values(none,replica_lo_mv) $point]) / 2}]
+            check {abs($replica) < 0.2} "$case, point $point: the replicas' centre moved $replica mV"
+        }
+    }
+}
+
 test limiter_bench_refuses_missing_sweep {
     lassign [qosc_bench limiter limiter_no_sweep [stand_ins limiter_no_sweep {@TAU@ 0.1n @MOVE_L@ 0 @MOVE_H@ 0}] \
         [list sizing/params.spice sizing/no_such_params.spice]] status output
@@ -1510,7 +1622,7 @@ test vcm_bench_known_answer {
         set name vcm_known_$tau
         lassign [qosc_bench vcm $name [list [cell_file ${name}_bias bias_ideal] \
             [cell_file ${name}_ota ota_ideal {@OFFSET@ 0 @RO@ 1g}] [cell_file ${name}_vcm vcm_ideal [list @TAU@ ${tau}n]] \
-            [cell_file ${name}_limiter limiter_ideal {@TAU@ 0.1n @MOVE_L@ 0 @MOVE_H@ 0}]]] \
+            [cell_file ${name}_limiter limiter_ideal {@TAU@ 0.1n @MOVE_L@ 0 @MOVE_H@ 0 @REPLICA@ {} @REPLICA_HI@ 0 @REPLICA_LO@ 0}]]] \
             status output
         check {$status == 0} "tau $tau ns: vcm.sp failed: [lindex [split $output \n] end]"
         set found [figures $output]
@@ -1922,6 +2034,34 @@ test measure_refuses_bad_input {
     }
 }
 
+# a call that fails after one that measured, in the same session: no figure and
+# exactly one line of reason; a fourier of the deck's own puts the count of
+# fourier calls that measure.inc keeps out of step
+test measure_failed_step {
+    set rerun "reset\ntran 0.075n 3u 0 0.075n"
+    set fourier {no fourier21 and fourier22 after the fourier, whose count a fourier outside measure.inc puts out of step}
+    foreach {case control message} [list \
+        missing_q "linearize out_i" {error: measure.inc: no v\(out_q\) in the current plot} \
+        flat "alterparam amplitude = 0\n$rerun" \
+            {measure: not sustained, out_i swings \S+ V over the last third of the run, under 1 mV} \
+        few_periods "alterparam frequency = 3e6\n$rerun" \
+            {measure: not sustained, 8 rising crossings after meas_start, fewer than 11} \
+        fourier_same_run "fourier 20e6 v(out_i) > /dev/null" "error: measure.inc: $fourier" \
+        fourier_new_run "fourier 20e6 v(out_i) > /dev/null\n$rerun" "error: measure.inc: $fourier" \
+    ] {
+        set name measure_failed_$case
+        lassign [measure_deck measure_steps $name [list @CASE@ $control]] output found
+        check {[string first "first call meas_ok is 1" $output] >= 0} "$case: the first call did not measure"
+        check {[regexp -line "^$message\$" $output]} "$case: no line '$message'"
+        set reasons [regexp -all -line {^(error: measure\.inc|measure):} $output]
+        check {$reasons == 1} "$case: $reasons lines of reason, expected one"
+        check {[string first "\nmeas_ok is 0" $output] >= 0} "$case: meas_ok is not 0"
+        measure_silent $name $found
+        set printed [regexp -line -inline {^\S+ =.*$} $output]
+        check {$printed eq ""} "$case: printed '$printed'"
+    }
+}
+
 # 3 us of 20 MHz at 0.075 ns, with and without the measurement
 test measure_speed {
     set values {@OFFSET_I@ 0.6 @OFFSET_Q@ 0.6 @H3@ 0 @LAG@ 87}
@@ -1965,6 +2105,18 @@ test measure_thd_split {
             check {abs(sqrt($even ** 2 + $odd ** 2) - $thd) <= 0.001 * $thd + 1e-4} \
                 "$case: even $even and odd $odd do not add up to thd_${side}_pct = $thd"
         }
+    }
+}
+
+# a deck that asks fourier for five frequencies still gets harmonics 2 to 9
+test measure_thd_split_nfreqs {
+    set values [list @I2@ 0 @I3@ 0 @I4@ 0.004 @I7@ 0.001 @I8@ 0.002 @I9@ 0.002 @Q2@ 0 @Q3@ 0 \
+        "set num_threads=1" "set num_threads=1\nset nfreqs = 5"]
+    lassign [measure_deck measure_harmonics measure_split_nfreqs $values] output found
+    measure_clean measure_split_nfreqs $output
+    foreach part {i i_even i_odd q} want {2.5 2.2361 1.1180 0} {
+        set value [figure $found thd_${part}_pct split_nfreqs]
+        check {[near $value $want 0.01]} "thd_${part}_pct = $value, expected $want"
     }
 }
 
@@ -2039,6 +2191,60 @@ test measure_knee_centre_refuses_bad_input {
             check {![dict exists $found $name]} "$case: printed [printed $found $name]"
         }
         figure $found frequency_mhz knees_$case
+    }
+}
+
+# least source-gate voltage of two stand-in mirror gates over the last ten periods;
+# each gate dips to within 50 mV of the source before those periods
+proc least_vsg_case {name values} {
+    set defaults [list @SWING1@ 0.1 @SWING2@ 0.05 @CASE@ {} @LEAST@ {set least_vsg = ( gm1 src g1 gm2 src g2 )}]
+    lassign [measure_deck least_vsg $name [dict merge $defaults $values]] output found
+    return [list $output $found]
+}
+
+test least_vsg_known_answer_both_orders {
+    foreach {case values expected} {
+        first_deeper {@SWING1@ 0.1 @SWING2@ 0.05} {200 250}
+        second_deeper {@SWING1@ 0.05 @SWING2@ 0.1} {250 200}
+    } {
+        lassign [least_vsg_case least_vsg_$case $values] output found
+        check {![regexp -line -nocase {^\s*error|failed} $output]} "$case: [lindex [regexp -line -inline -nocase {^.*(error|failed).*$} $output] 0]"
+        foreach name {gm1 gm2} want $expected {
+            set value [figure $found least_vsg_${name}_mv least_vsg_$case]
+            check {[near $value $want 0.05]} "$case: least_vsg_${name}_mv = $value, expected $want"
+        }
+    }
+}
+
+test least_vsg_refuses_bad_input {
+    foreach {case values message} {
+        gate_missing {@LEAST@ {set least_vsg = ( gm1 src g1 gm2 src g3 )}} {no v\(src\) or v\(g3\) in the current plot}
+        source_missing {@LEAST@ {set least_vsg = ( gm1 vdd g1 gm2 src g2 )}} {no v\(vdd\) or v\(g1\) in the current plot}
+        two_words {@LEAST@ {set least_vsg = ( gm1 src )}} {least_vsg must hold triples of a name, a source and a gate node, and holds 2 words}
+        unset {@LEAST@ {unset least_vsg}} {least_vsg is not set}
+        no_periods {@CASE@ {set meas_start = 1.45u}} {measure.inc measured no periods in this run}
+    } {
+        lassign [least_vsg_case least_vsg_$case $values] output found
+        check {[regexp -line "^error: least_vsg.inc: $message\$" $output]} "$case: no line 'error: least_vsg.inc: $message'"
+        foreach name {gm1 gm2} {
+            check {![dict exists $found least_vsg_${name}_mv]} "$case: printed [printed $found least_vsg_${name}_mv]"
+        }
+        check {[string first "least_vsg_ok is 0" $output] >= 0} "$case: least_vsg_ok is not 0"
+    }
+}
+
+# second method on the schematic loop at tt: the model's own vgs of each M1 over the
+# same periods; at tt gm1 and gm2 differ by about 9 mV, so 1 mV catches a swap of
+# the two, of a node or of the sign
+test least_vsg_against_the_device {
+    set cells [lmap cell {qosc ota ota_unit bias vcm limiter} {file join build netlist $cell.spice}]
+    lassign [bench_case tests/cases/least_vsg_device.sp least_vsg_device {} $cells] status output
+    check {$status == 0} "least_vsg_device.sp failed: [lindex [split $output \n] end]"
+    set found [figures $output]
+    foreach name {gm1 gm2} {
+        set nodes [figure $found least_vsg_${name}_mv least_vsg_device]
+        set device [figure $found device_${name}_mv least_vsg_device]
+        check {$nodes > 100 && [near $nodes $device 1]} "$name: $nodes mV from the nodes, $device mV from the device's vgs"
     }
 }
 
@@ -2156,6 +2362,27 @@ test run20_knee_centre {
     check {[regexp -line {^error: measure.inc: no knee v\(xdut.xlim.a\) in the current plot$} $output]} \
         "no word on the missing knee node"
     check {[regexp -line {^no knee_centre figure: } $output]} "run20 said nothing of the missing knee figure"
+    check {[regexp -line {^no least_vsg figure in the measured run$} $output]} "run20 said nothing of the missing mirror gates"
+    foreach name {least_vsg_gm1_mv least_vsg_gm2_mv} {
+        check {![dict exists $found $name]} "a loop without mirror gates printed [printed $found $name]"
+    }
+}
+
+# stand-in mirror gates x in xgm1 and xgm2 under vdd = 1.2 V at tt, 0.1 and 0.05 V
+# of 20 MHz sine about 0.9 V
+test run20_least_vsg {
+    set values {@FMHZ@ 20 @IBIAS20@ 7e-6 @POWER@ 0.8 @DRIFT@ 1 @EPSILON@ 0.1}
+    set gates ".subckt run20_gate_a\nBx x 0 V = 0.9 + 0.1 * sin(2 * 3.141592653589793 * 20e6 * time)\n.ends\n"
+    append gates ".subckt run20_gate_b\nBx x 0 V = 0.9 + 0.05 * sin(2 * 3.141592653589793 * 20e6 * time)\n.ends"
+    lassign [run20_case run20_gates [concat $values [list .ends "Xgm1 run20_gate_a\nXgm2 run20_gate_b\n.ends\n$gates"]]] \
+        found output
+    foreach name $::run20_figures {
+        figure $found $name run20_gates
+    }
+    foreach name {gm1 gm2} expected {200 250} {
+        set value [figure $found least_vsg_${name}_mv run20_gates]
+        check {[near $value $expected 0.1]} "least_vsg_${name}_mv = $value, expected $expected"
+    }
 }
 
 # second method for excess.sp's net excess: the growth rate sigma of a small start
@@ -2182,13 +2409,15 @@ test loop_excess_against_a_small_start {
 
 # lag.sp at tt: the loads of each node add up to the node that the loop sees, the
 # MiM's share is the kit's 2 fF/um2 on (W + 0.15 um)(L + 0.15 um), each pole's share
-# by sensitivity agrees with the lag lost when its capacitance is cancelled, and the
-# loop's lag is twice that of a lone transconductor on the same bias lines
+# by sensitivity agrees with the lag lost when its capacitance is cancelled, the
+# loop's lag is twice that of a lone transconductor on the same bias lines, and the
+# hold copy has XHI's size and the model's drain capacitance at the loop's own VCM
 test lag_bench_parts_and_second_ways {
     set cells [lmap cell {qosc ota ota_unit bias vcm limiter} {file join build netlist $cell.spice}]
     lassign [bench_case bench/qosc/lag.sp lag_tt {cload=50f} $cells] status output
     check {$status == 0} "lag.sp failed: [lindex [split $output \n] end]"
-    foreach name {lag_ibias_ua lag_loop_mhz lag_deg lag_predicted_deg cap_i_ff cap_q_ff triode_least_mv} {
+    foreach name {lag_ibias_ua lag_vcm_mv lag_loop_mhz lag_deg lag_predicted_deg cap_i_ff cap_q_ff
+            cap_i_hold_ff cap_q_hold_ff triode_least_mv} {
         set values($name) [figure_values $output $name]
         check {[llength $values($name)] == 2} "$name printed [llength $values($name)] times, not twice"
     }
@@ -2219,6 +2448,45 @@ test lag_bench_parts_and_second_ways {
     foreach lag $values(lag_deg) predicted $values(lag_predicted_deg) {
         check {$lag > 0 && [near $lag $predicted 0.5]} "the loop lags $lag deg, twice the lone transconductor $predicted deg"
     }
+
+    # hold copy against XHI and against the model's own terms
+    check {[regexp -line {^lag: hold copy at W (\S+) um, L (\S+) um, nf (\S+)$} $output -> copy(W) copy(L) copy(nf)]} \
+        "lag.sp printed no size of its hold copy"
+    check {[regexp -line {^XHI .*$} [slurp build/netlist/qosc.spice] line]} "build/netlist/qosc.spice has no XHI"
+    foreach key {W L nf} {
+        check {[regexp " $key=(\[0-9.\]+) " $line -> size]} "XHI has no $key: $line"
+        check {[string is double -strict $copy($key)] && [near $copy($key) $size 0.0005]} \
+            "the hold copy has $key = $copy($key), XHI $key = $size"
+    }
+    foreach current $values(lag_ibias_ua) vcm $values(lag_vcm_mv) point {mid top} \
+            hold_i $values(cap_i_hold_ff) hold_q $values(cap_q_hold_ff) {
+        lassign [bench_case tests/cases/lag_hold.sp lag_hold_$point [list cload=50f point_ua=$current] $cells] status held
+        check {$status == 0} "lag_hold.sp at $current uA failed: [lindex [split $held \n] end]"
+        set found [figures $held]
+        set loop_vcm [figure $found loop_vcm_mv lag_hold_$point]
+        check {[near $vcm $loop_vcm 1]} "at $current uA the copies sit at $vcm mV, the loop's VCM is $loop_vcm mV"
+        set expected [figure $found hold_drain_ff lag_hold_$point]
+        foreach node {i q} value [list $hold_i $hold_q] {
+            check {[near_pct $value $expected 10]} \
+                "at $current uA the hold copy on node $node reads $value fF, the model's terms $expected fF"
+        }
+    }
+}
+
+# lag.sp on a params.spice without hold_w must stop before any figure
+test lag_bench_refuses_params_without_hold {
+    set params [file join $::work params_without_hold.spice]
+    set lines [lsearch -all -inline -not -regexp [split [slurp sizing/params.spice] \n] {^\.param hold_w }]
+    spit $params [join $lines \n]
+    check {[regexp {hold_l} [slurp $params]] && ![regexp {hold_w} [slurp $params]]} "$params still has hold_w, or no hold_l"
+    set cells [lmap cell {qosc ota ota_unit bias vcm limiter} {file join build netlist $cell.spice}]
+    lassign [bench_case bench/qosc/lag.sp lag_without_hold {cload=50f} $cells [list {$ROOT/sizing/params.spice} $params]] \
+        status output
+    check {$status != 0} "lag.sp without hold_w exited 0"
+    set found [figures $output]
+    check {[dict size $found] == 0} "lag.sp without hold_w printed [dict keys $found]"
+    check {[string first {Undefined parameter [hold_w]} $output] >= 0} \
+        "no reason names hold_w: [lindex [split [string trim $output] \n] end]"
 }
 
 # tables of checks/lag_table.tcl from run logs of the lag bench written here
@@ -2382,12 +2650,40 @@ test growth_refuses_bad_input {
         no_ceiling {unset growth_ceiling} 1 {growth_ceiling is not set}
         no_level {unset growth_level} 1 {growth_level is not set}
         no_run {op} 1 {no run of 10 points or more in the current plot}
+        garbled_level {set growth_level = abc} 1 {growth_level abc is not a number}
+        vector_level {set growth_level = out_q} 1 {growth_level out_q is not a number}
+        garbled_ceiling {set growth_ceiling = abc} 1 {growth_ceiling abc is not a number above 0}
+        zero_ceiling {set growth_ceiling = 0} 1 {growth_ceiling 0 is not a number above 0}
     } {
         set name growth_refuses_$case
         lassign [growth_deck $name 0.01 5e6 $deck_case $source] output found
         check {[regexp -line "^error: growth.inc: $message\$" $output]} "$case: no line 'error: growth.inc: $message'"
         check {[string first "growth_ok is 0" $output] >= 0} "$case: growth_ok is not 0"
         check {![dict exists $found growth_rate]} "$case: [printed $found growth_rate]"
+    }
+}
+
+# a call that fails after one that fitted, in the same session: no figure and
+# exactly one line of reason; on_level holds the upper half-cycles exactly at
+# growth_level, so their peaks are 0 V
+test growth_failed_step {
+    set rerun "reset\ntran 0.05n 1u 0 0.05n"
+    foreach {case control message} [list \
+        missing_i "linearize out_q" {error: growth.inc: no v\(out_i\) in the current plot} \
+        flat "alterparam amplitude = 0\n$rerun" {growth: out_i keeps within 1 mV of growth_level throughout the run} \
+        few_periods "alterparam frequency = 1.5e6\n$rerun" {growth: 2 whole half-cycles in the run, fewer than 5} \
+        on_level "let out_i = 0.5 + (out_i lt 0.5) * (out_i - 0.5)" \
+            {growth: 12 of the fitted half-cycle peaks lie on growth_level, where the logarithm fails} \
+    ] {
+        set name growth_failed_$case
+        lassign [measure_deck growth_steps $name [list @CASE@ $control]] output found
+        check {[string first "first call growth_ok is 1" $output] >= 0} "$case: the first call did not fit"
+        check {[regexp -line "^$message\$" $output]} "$case: no line '$message'"
+        set reasons [regexp -all -line {^(error: growth\.inc|growth):} $output]
+        check {$reasons == 1} "$case: $reasons lines of reason, expected one"
+        check {[string first "\ngrowth_ok is 0" $output] >= 0} "$case: growth_ok is not 0"
+        set printed [regexp -line -inline {^\S+ =.*$} $output]
+        check {$printed eq ""} "$case: printed '$printed'"
     }
 }
 

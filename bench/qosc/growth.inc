@@ -18,6 +18,18 @@ repeat 1
     echo "error: growth.inc: growth_ceiling is not set"
     break
   end
+  let growth_centre = vector(2)
+  let growth_centre = $growth_level
+  if length(growth_centre) ne 1
+    echo "error: growth.inc: growth_level $growth_level is not a number"
+    break
+  end
+  let growth_limit = vector(2)
+  let growth_limit = $growth_ceiling
+  if length(growth_limit) ne 1 or vecmin(growth_limit) le 0
+    echo "error: growth.inc: growth_ceiling $growth_ceiling is not a number above 0"
+    break
+  end
   let growth_points = 0
   let growth_points = length(time)
   if growth_points lt 10
@@ -25,7 +37,7 @@ repeat 1
     break
   end
   let growth_x = 0
-  let growth_x = v(out_i) - $growth_level
+  let growth_x = v(out_i) - growth_centre
   if length(growth_x) ne growth_points
     echo "error: growth.inc: no v(out_i) in the current plot"
     break
@@ -61,7 +73,7 @@ repeat 1
   while growth_k lt growth_halves
     let growth_in = growth_count eq (growth_k + 1)
     let growth_size = vecmax(abs(growth_y) * growth_in)
-    if growth_size gt $growth_ceiling
+    if growth_size gt growth_limit
       break
     end
     let growth_peak[growth_k] = growth_size
@@ -75,7 +87,13 @@ repeat 1
     break
   end
 
-  * least-squares line through ln(peak) against time
+  * least-squares line through ln(peak) against time; a half-cycle held exactly
+  * on the level has a peak of 0 V, whose logarithm would turn the fit to nan
+  let growth_zero = floor(mean(growth_peak[0, growth_used - 1] le 0) * growth_used + 0.5)
+  if growth_zero gt 0
+    echo "growth: $&growth_zero of the fitted half-cycle peaks lie on growth_level, where the logarithm fails"
+    break
+  end
   let growth_tp = growth_peak_time[0, growth_used - 1]
   let growth_lp = ln(growth_peak[0, growth_used - 1])
   let growth_dt = growth_tp - mean(growth_tp)

@@ -21,7 +21,9 @@ Cgm2y1 xdut.xgm2.y1 0 1e-21
 Cgm2y2 xdut.xgm2.y2 0 1e-21
 
 * a copy of each load of the two nodes on the loop's own bias lines, each on its own
-* source at VCM; the copy of gm1's input also gives the lone transconductor's lag
+* source, with the copy of gm1's input also giving the lone transconductor's lag.
+* The 0.44 V below is only a start, because every copy's source and Vref are moved
+* to the loop's own VCM at each point
 Vref ref 0 dc 0.44
 Vlinp linp 0 dc 0.44 ac 0
 Vloinp loinp 0 dc 0.44
@@ -38,7 +40,7 @@ Xlgm4 vdd 0 ref lgm4 lgm4 xdut.vbp xdut.vcp xdut.vcn ib ota_unit
 Vllim llim 0 dc 0.44 ac 0
 Xllim vdd 0 en xdut.vbp xdut.vhi xdut.vlo llim limiter
 Vlhold lhold 0 dc 0.44 ac 0
-Xlhold lhold en vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.500 W=1.000 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+Xlhold lhold en vdd vdd sky130_fd_pr__pfet_01v8_lvt L={hold_l} W={hold_w} nf={hold_nf} ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Vlc1 lc1 0 dc 0.44 ac 0
 Xlc1 lc1 0 sky130_fd_pr__cap_mim_m3_1 W={c1_cap_w} L={c1_cap_l} MF=1 m=1
@@ -58,6 +60,13 @@ set pfets = ( xt1 xa1 xa2 xt2 xb1 xb2 xm1 xq1 xm2 xq2 )
 set nfets = ( xc1 xs1 xc2 xs2 )
 set sources = ( vlinp vlinn vlout vlgm3 vlgm4 vllim vlhold vlc1 vlc2 )
 set poles = ( gm1sa gm1sb gm1fa gm1fb gm1x gm1y1 gm1y2 gm2sa gm2sb gm2fa gm2fb gm2x gm2y1 gm2y2 )
+
+* size of the hold copy as the simulator reads it
+set d = @m.xlhold.msky130_fd_pr__pfet_01v8_lvt
+let copy_w = {$d}[w] * 1e6
+let copy_l = {$d}[l] * 1e6
+let copy_nf = {$d}[nf]
+echo "lag: hold copy at W $&copy_w um, L $&copy_l um, nf $&copy_nf"
 
 * the corner's own 20 MHz bias: secant steps on the small-signal loop frequency,
 * the first scaled by the tuning law
@@ -110,6 +119,8 @@ foreach current $current $sweep_high
   let value = $current * 1e6
   echo "lag: point at ibias $&value uA"
   echo "lag_ibias_ua = $&value"
+  let value = v(ref) * 1000
+  echo "lag_vcm_mv = $&value"
 
   * margins from triode of every device of gm1 and gm2
   let triode_least = 1e9

@@ -72,19 +72,7 @@ foreach current $ibias_low $ibias20 $ibias_high
   let gl0_us = (i(vo)[0] - i(vo)[2]) / (v(oi)[2] - v(oi)[0]) * 1e6
   print gl0_us
 
-  * knees: out_i where the limiter carries the knee current
-  let value = $knee_fraction * $current
-  set knee_current = $&value
-  let value = -$knee_current
-  set knee_negative = $&value
-  dc Vo 0 0.3 1m
-  meas dc knee_high find v(oi) when i(vo)=$knee_negative
-  let knee_hi_mv = (knee_high - $vcm_v) * 1000
-  print knee_hi_mv
-  dc Vo -0.3 0 1m
-  meas dc knee_low find v(oi) when i(vo)=$knee_current
-  let knee_lo_mv = ($vcm_v - knee_low) * 1000
-  print knee_lo_mv
+  source $ROOT/bench/qosc/knees.inc
 end
 
 * the limiter holding an ideal loop at the 20 MHz point; the references move

@@ -204,9 +204,21 @@ repeat 1
   set measure_fundamental = $&measure_hz
   set fourgridsize = 2048
   set polydegree = 1
-  fourier $measure_fundamental v(out_i) v(out_q) > /dev/null
+  set nfreqs = 10
+
+  * fourier numbers its vectors by its calls in the whole session, and a fourier
+  * run outside this script puts this count out of step; the expected names are
+  * cleared before the call, so that such a count finds no vectors
   let measure_count = $measure_fourier_count + 1
   set measure_fourier_count = $&measure_count
+  unlet fourier{$measure_fourier_count}1 fourier{$measure_fourier_count}2
+  fourier $measure_fundamental v(out_i) v(out_q) > /dev/null
+  let measure_made = 0
+  let measure_made = length(fourier{$measure_fourier_count}1) + length(fourier{$measure_fourier_count}2)
+  if measure_made ne 60
+    echo "error: measure.inc: no fourier{$measure_fourier_count}1 and fourier{$measure_fourier_count}2 after the fourier, whose count a fourier outside measure.inc puts out of step"
+    break
+  end
   let measure_thd_i_pct = thd{$measure_fourier_count}1
   let measure_thd_q_pct = thd{$measure_fourier_count}2
   let measure_quad = fourier{$measure_fourier_count}1[2][1] - fourier{$measure_fourier_count}2[2][1] - 90

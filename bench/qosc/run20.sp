@@ -65,7 +65,8 @@ while $step lt 4
 end
 
 * the measured run: 3 us from sleep at the trimmed bias; the limiter's replicas
-* a and s carry the knee current at the upper and the lower knee
+* a and s carry the knee current at the upper and the lower knee, and x is the
+* gate of each transconductor's mirror diode M1, whose source is on vdd
 if $trimmed = 1
   alterparam ibias = $ibias_now
   reset
@@ -95,6 +96,11 @@ if $trimmed = 1
         echo "knee_centre_signed_mv = $meas_knee_centre_signed_mv"
       else
         echo "no knee_centre figure: measure.inc measured no knees in the measured run"
+      end
+      set least_vsg = ( gm1 vdd xdut.xgm1.x gm2 vdd xdut.xgm2.x )
+      source $ROOT/bench/qosc/least_vsg.inc
+      if $least_vsg_ok = 0
+        echo "no least_vsg figure in the measured run"
       end
     else
       echo "the measured run is at $meas_freq_mhz MHz, more than 1 % from 20 MHz: no figure"

@@ -42,11 +42,11 @@ The specification names OpenVAF and xschem. This machine serves OpenVAF as the O
 | Path | Contents |
 |---|---|
 | `layout/` | one Magic Tcl file per primitive, the shared row drawing and the build drivers |
-| `bench/` | ngspice decks per block, `bench/qosc/measure.inc` (the oscillator's shared measurement script), `bench/qosc/growth.inc` (the growth rate of a small start), `bench/qosc/excess_groups.tcl` (the driver of the excess breakdown by block), `bench/qosc/crossings.tcl` (run20 and tune at the crossings of `bench/qosc/crossings.toml`, once outside CI), `bench/run.tcl` (a deck at one corner of `signoff/corners.toml` or of another corners file, in the run folder that `bench/run_folder.tcl` names); `bench/study/` and `bench/ota/study/` hold study decks |
+| `bench/` | ngspice decks per block, `bench/qosc/measure.inc` (the oscillator's shared measurement script), `bench/qosc/growth.inc` (the growth rate of a small start), `bench/qosc/knees.inc` (the limiter's knees and its replicas' knees at one sweep point, shared by `limiter.sp` and `knees.sp`), `bench/qosc/least_vsg.inc` (the least source-gate voltage of named devices over the periods that measure.inc measured), `bench/qosc/excess_groups.tcl` (the driver of the excess breakdown by block), `bench/qosc/crossings.tcl` (run20 and tune at the crossings of `bench/qosc/crossings.toml`, once outside CI), `bench/run.tcl` (a deck at one corner of `signoff/corners.toml` or of another corners file, in the run folder that `bench/run_folder.tcl` names under `build/bench`, or under `BENCH_RUNS` where the environment sets it); `bench/study/` and `bench/ota/study/` hold study decks |
 | `sizing/` | `devices.tcl`, `size.tcl` (with `blocks.tcl`, `excess.tcl` and `loop.tcl`) and `char.tcl`, and the files they generate: `devices.tbl`, `params.tcl`, `params.spice`, `ota_char.tbl`, `limiter.tbl`, `nodecap.tbl` |
 | `checks/` | `rings.py` (the ring check, `make rings`), `spec_table.tcl` and `excess_table.tcl`, which write the figure tables of the documents from signoff's values and from the sizing (`make tables`), `lag_table.tcl`, which writes the lag tables of `doc/lag_table.rst` from the lag bench's run logs (`make tables`), `excess_groups_sum.tcl`, which holds the excess breakdown by block to the 30 samples (`make excess-groups`, run by `make check`), `mim_table.tcl`, which runs the MiM pair bench on every MiM grid cell and writes `doc/mim_table.rst`, and `list_table.tcl`, the list-table writer of these tables |
 | `signoff/` | the three configurations, the locked copies and `pending` |
 | `doc/` | reference manual of the primitives, the transconductor, the blocks around it and the oscillator loop, linearization comparison, design review table |
-| `tests/` | `run.tcl`, `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere), `faults/` (patches) |
+| `tests/` | `run.tcl` (each run works in `build/tests/PID`, so runs started together stay apart), `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere), `faults/` (patches) |
 | `design/` | xschem schematics and symbols, typed out by the `*_sch.tcl` generators with the procedures of `design/xschem.tcl` |
 | `build/` | everything built, never committed |
