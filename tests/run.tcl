@@ -1544,6 +1544,26 @@ test knees_without_replicas {
         "no word on the missing replicas"
 }
 
+# a knee fraction of 1e5 asks for a knee current of about 0.7 A, which the stand-in
+# diodes, capped at 22 mA, never carry: no knee, no centre, and a reason for each
+test knees_not_reached {
+    set params [file join $::work params_knee_unreached.spice]
+    spit $params [regsub -line {^\.param knee_fraction = .*$} [slurp sizing/params.spice] {.param knee_fraction = 1e5}]
+    check {[regexp -line {^\.param knee_fraction = 1e5$} [slurp $params]]} "$params has no knee_fraction of 1e5"
+    lassign [qosc_bench knees knees_unreached [stand_ins knees_unreached {@TAU@ 0.1n @MOVE_L@ 0 @MOVE_H@ 0}] \
+        [list {$ROOT/sizing/params.spice} $params]] status output
+    set found [figures $output]
+    check {[dict size $found] == 0} "knees.sp with knees out of reach printed [dict keys $found]"
+    foreach pattern {
+        {^knees: the upper knee was not found in its sweep, no knee_hi_mv figure$}
+        {^knees: the lower knee was not found in its sweep, no knee_lo_mv figure$}
+        {^knees: no diode centre figure without both knees$}
+    } {
+        set count [regexp -all -line $pattern $output]
+        check {$count == 3} "'$pattern' said $count times, not once at each of the three points"
+    }
+}
+
 # the schematic limiter at tt with 5 mV of delvto on D1 alone, then on D2 alone: the
 # upper knee rises by about 5 mV and the diodes' centre by about 2.5 mV; D2's source
 # is out_i, so its body effect lets the lower knee fall by less, 4.1 to 4.2 mV at tt,
