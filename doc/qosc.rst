@@ -635,9 +635,12 @@ A step inside the measurement that fails ends it in the same way, with
 vectors of ``fourier`` by its calls in the whole session, so after a
 ``fourier`` that a bench runs on its own, ``measure.inc`` finds none under the
 names that it counts, in that call and every later one, and says so in an
-``error: measure.inc:`` line. ``growth.inc`` ends its fit in the same way, for
-example on a half-cycle held exactly at ``growth_level``, whose peak of 0 V
-has no logarithm.
+``error: measure.inc:`` line. The means of the supply current, of the knees
+and of ``out_i`` are cleared before their ``meas`` and looked for after it in
+the same way. No input was found that passes the vector checks before them
+and still makes those ``meas`` fail, so no test runs that path.
+``growth.inc`` ends its fit in the same way, for example on a half-cycle held
+exactly at ``growth_level``, whose peak of 0 V has no logarithm.
 
 The limit comes from the two reviews. In the third review (D2) THD of I
 moves by 0.8 to 1.7 points when both knees shift by 10 to 20 mV against the

@@ -810,6 +810,21 @@ test bench_run_folder_long_cell_names {
     check {[regexp {^tt_d{119}_[0-9a-f]{8}$} $name]} "run folder $name is not tt, 119 characters of the names and a checksum"
 }
 
+# ngspice lowercases the value of a plain set, so a deck that keeps the project's
+# root in a variable must find its includes under a root with capitals
+test bench_root_keeps_case {
+    set root [file join $::work CaseRoot]
+    file mkdir $root
+    spit [file join $root probe.inc] "*ng_script\necho \"probe found\"\n"
+    foreach deck {bench/qosc/excess.sp bench/qosc/excess_groups.sp bench/qosc/lag.sp} {
+        check {[regexp -line {^\s*\S+ bench_root = \$ROOT$} [slurp $deck] line]} "$deck sets no bench_root from \$ROOT"
+        set probe [file join $::work bench_root_[file rootname [file tail $deck]].sp]
+        spit $probe "* the line of $deck that keeps the root\n.control\n[string map [list {$ROOT} $root] $line]\nsource \$bench_root/probe.inc\n.endc\n.end\n"
+        lassign [run ngspice -b $probe] status output
+        check {[regexp -line {^probe found$} $output]} "$deck: '[string trim $line]' loses the root $root: [lindex [split [string trim $output] \n] end]"
+    }
+}
+
 # two test runs started together in this tree, each with a bench run and
 # measurement decks; both must pass and leave this run's folder in place
 test test_runs_apart {

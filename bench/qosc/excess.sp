@@ -4,7 +4,7 @@
 .include $ROOT/bench/qosc/held_nodes.inc
 
 .control
-set bench_root = $ROOT
+setcs bench_root = $ROOT
 * each node held at VCM; 1 V ac on one node gives a column of the admittance
 * matrix, and the loop's poles are the roots of its determinant with each
 * diagonal taken as G + sC and the off-diagonal product held at its value at the

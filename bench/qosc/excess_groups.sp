@@ -10,7 +10,7 @@
 * bench/qosc/excess_groups.tcl writes elements.spice and actions.inc before each
 * run; actions.inc reads the size of every mismatch term at the nominal point and
 * then moves the terms one at a time (step) or a group at once (sample)
-set bench_root = $ROOT
+setcs bench_root = $ROOT
 set point = 0
 foreach current $sweep_low $sweep_mid
   alter ibias = $current

@@ -50,7 +50,7 @@ Vcload cload_node 0 {cload}
 Vexponent exponent_node 0 {tune_exponent}
 
 .control
-set bench_root = $ROOT
+setcs bench_root = $ROOT
 op
 let value = v(exponent_node)
 set exponent = $&value

@@ -193,8 +193,16 @@ repeat 1
   let measure_startup_us = (measure_settled - measure_start) * 1e6
   let measure_amp_i_mvpp = (vecmax(measure_x[measure_from, measure_to]) - vecmin(measure_x[measure_from, measure_to])) * 1000
   let measure_amp_q_mvpp = (vecmax(measure_y[measure_from, measure_to]) - vecmin(measure_y[measure_from, measure_to])) * 1000
+  * a meas that fails makes no vector, so each is cleared first and looked for after
   if $?meas_supply
+    unlet measure_supply_mean
     meas tran measure_supply_mean avg i($meas_supply) from=measure_window_start to=measure_window_end > /dev/null
+    let measure_made = 0
+    let measure_made = length(measure_supply_mean)
+    if measure_made ne 1
+      echo "error: measure.inc: the mean of i($meas_supply) over the last ten periods was not measured"
+      break
+    end
     let measure_active_ua = -measure_supply_mean * 1e6
   end
 
@@ -285,9 +293,16 @@ if $meas_ok = 1
         echo "error: measure.inc: no knee v($meas_knees[2]) in the current plot"
         break
       end
+      unlet measure_upper_mean measure_lower_mean measure_i_mean
       meas tran measure_upper_mean avg v($meas_knees[1]) from=measure_window_start to=measure_window_end > /dev/null
       meas tran measure_lower_mean avg v($meas_knees[2]) from=measure_window_start to=measure_window_end > /dev/null
       meas tran measure_i_mean avg v(out_i) from=measure_window_start to=measure_window_end > /dev/null
+      let measure_made = 0
+      let measure_made = length(measure_upper_mean) + length(measure_lower_mean) + length(measure_i_mean)
+      if measure_made ne 3
+        echo "error: measure.inc: the means of the knees and of out_i over the last ten periods were not measured"
+        break
+      end
       if measure_upper_mean le measure_lower_mean
         echo "error: measure.inc: the upper knee v($meas_knees[1]) lies below the lower knee v($meas_knees[2])"
         break
