@@ -258,9 +258,11 @@ Figures
 -------
 
 The figures of ``signoff run signoff/qosc.toml`` on the schematic, run by
-``.ci/run`` on a clean clone of commit 033c28d, are in
-``doc/qosc_figures.rst`` (``make tables``). The rows that existed at commit
-7b58140 give the same figures there as in its CI run. The worst cases over the five
+``.ci/run`` on a clean clone of commit 93f0ad1, are in
+``doc/qosc_figures.rst`` (``make tables``). Every row that existed at commit
+033c28d gives the same figure there as in the CI run on that commit: the
+table written from the new run differs from the one before it only by the
+rows added since. The worst cases over the five
 corners and the 30 samples are below.
 
 .. list-table::
@@ -738,10 +740,10 @@ the diodes' own knees against the mean of ``out_i``. The two benches draw
 their samples on different netlists, so sample N of one is not sample N of
 the other, and the two figures add in their deviations only.
 
-In ``signoff run build/try/i21.toml --only spec``, a copy of
-``signoff/qosc.toml`` with only the run20 and knees benches and the rows of
-this and the next section, on the schematic netlists of the working tree
-after commit 13a293d with these benches, the diodes' centre lies within
+In ``signoff run signoff/qosc.toml`` by ``.ci/run`` on a clean clone of
+commit 93f0ad1 (and with the same figures in ``signoff run
+build/try/i21.toml --only spec``, a copy with only the run20 and knees
+benches, on the working tree after commit 13a293d), the diodes' centre lies within
 1.51 mV of the replicas' at every corner and sweep point (ss_cold at the
 top). Over the 30 samples the signed figure has the deviations below.
 
@@ -762,7 +764,7 @@ top). Over the 30 samples the signed figure has the deviations below.
      - -3.42 to 4.20 mV
    * - top of the sweep
      - -0.42 mV
-     - 1.52 mV
+     - 1.51 mV
      - -3.09 to 3.85 mV
 
 The sigma of 1.70 mV at the 20 MHz bias is the part of the knee centre that
