@@ -2069,6 +2069,22 @@ test measure_refuses_bad_input {
     }
 }
 
+# tests/cases/SCRIPT_steps.sp runs bench/qosc/SCRIPT.inc once, changes the run by
+# CONTROL and runs it again: the first call must succeed and the second must set
+# FLAG to 0 with exactly one line of reason, MESSAGE, and print no figure; returns
+# the figures found
+proc failed_step {script flag case control message} {
+    lassign [measure_deck ${script}_steps ${script}_failed_$case [list @CASE@ $control]] output found
+    check {[string first "first call $flag is 1" $output] >= 0} "$case: the first call of $script.inc left $flag at 0"
+    check {[regexp -line "^$message\$" $output]} "$case: no line '$message'"
+    set reasons [regexp -all -line "^(error: $script\\.inc|$script):" $output]
+    check {$reasons == 1} "$case: $reasons lines of reason, expected one"
+    check {[string first "\n$flag is 0" $output] >= 0} "$case: $flag is not 0"
+    set printed [regexp -line -inline {^\S+ =.*$} $output]
+    check {$printed eq ""} "$case: printed '$printed'"
+    return $found
+}
+
 # a call that fails after one that measured, in the same session: no figure and
 # exactly one line of reason; a fourier of the deck's own puts the count of
 # fourier calls that measure.inc keeps out of step
@@ -2084,16 +2100,8 @@ test measure_failed_step {
         fourier_same_run "fourier 20e6 v(out_i) > /dev/null" "error: measure.inc: $fourier" \
         fourier_new_run "fourier 20e6 v(out_i) > /dev/null\n$rerun" "error: measure.inc: $fourier" \
     ] {
-        set name measure_failed_$case
-        lassign [measure_deck measure_steps $name [list @CASE@ $control]] output found
-        check {[string first "first call meas_ok is 1" $output] >= 0} "$case: the first call did not measure"
-        check {[regexp -line "^$message\$" $output]} "$case: no line '$message'"
-        set reasons [regexp -all -line {^(error: measure\.inc|measure):} $output]
-        check {$reasons == 1} "$case: $reasons lines of reason, expected one"
-        check {[string first "\nmeas_ok is 0" $output] >= 0} "$case: meas_ok is not 0"
-        measure_silent $name $found
-        set printed [regexp -line -inline {^\S+ =.*$} $output]
-        check {$printed eq ""} "$case: printed '$printed'"
+        set found [failed_step measure meas_ok $case $control $message]
+        measure_silent measure_failed_$case $found
     }
 }
 
@@ -2710,15 +2718,7 @@ test growth_failed_step {
         on_level "let out_i = 0.5 + (out_i lt 0.5) * (out_i - 0.5)" \
             {growth: 12 of the fitted half-cycle peaks lie on growth_level, where the logarithm fails} \
     ] {
-        set name growth_failed_$case
-        lassign [measure_deck growth_steps $name [list @CASE@ $control]] output found
-        check {[string first "first call growth_ok is 1" $output] >= 0} "$case: the first call did not fit"
-        check {[regexp -line "^$message\$" $output]} "$case: no line '$message'"
-        set reasons [regexp -all -line {^(error: growth\.inc|growth):} $output]
-        check {$reasons == 1} "$case: $reasons lines of reason, expected one"
-        check {[string first "\ngrowth_ok is 0" $output] >= 0} "$case: growth_ok is not 0"
-        set printed [regexp -line -inline {^\S+ =.*$} $output]
-        check {$printed eq ""} "$case: printed '$printed'"
+        failed_step growth growth_ok $case $control $message
     }
 }
 
