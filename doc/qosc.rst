@@ -28,10 +28,13 @@ schematic level only.
      - tuning current sunk from the host; the host turns it off with ``en``
    * - out_i
      - output
-     - I node (C2, limiter, gm2, gm3, gm4, input of gm1)
+     - I node (C2, limiter, gm2, gm3, gm4, input of gm1), loaded by 50 fF,
+       the load of every figure here; with no load, quadrature fails at
+       ff_cold
    * - out_q
      - output
-     - Q node (C1, gm1, input of gm2)
+     - Q node (C1, gm1, input of gm2), loaded by 50 fF, the load of every
+       figure here; with no load, quadrature fails at ff_cold
 
 Loop
 ----
@@ -320,9 +323,13 @@ corners and the 30 samples are below.
      - 3 %
      - 4.84 % (missed, 15 of 30 samples over)
      - tt, sample 12
-   * - quadrature_mc, thd_q_mc
-     - 3 deg, 3 %
-     - 2.94 deg, 2.30 %
+   * - quadrature_mc
+     - 3 deg
+     - 2.94 deg in these samples; fails in another draw of 30
+     - tt, sample 25
+   * - thd_q_mc
+     - 3 %
+     - 2.30 %
      - tt, sample 25
    * - loop_excess
      - 0.065 or more
@@ -1152,7 +1159,10 @@ Known weaknesses
 ----------------
 
 - thd_i, thd_q and quadrature miss at the ff corners, and thd_i_mc misses in
-  15 of 30 samples (listed in ``signoff/pending``).
+  15 of 30 samples. THD of I also fails at tt, 85 C. Each is listed in
+  ``signoff/pending``.
+- quadrature_mc holds in these 30 samples and fails in another draw of 30,
+  since the spread of the samples reaches 3 deg.
 - With mismatch the loop's excess at the bottom of the sweep falls to 0.012
   in one sample of 30 and under 0.065 in three. Every sample still sustains
   at the bottom in the tune bench, the weakest at about 230 mVpp, but a

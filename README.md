@@ -2,7 +2,7 @@
 
 tailcellkit is a set of SKY130 analog layout primitives, written as Magic Tcl procedures that draw a cell and write its SPICE subcircuit from the same parameters, and a duty-cycled OTA-C quadrature oscillator (qosc) built from them. The oscillator is meant for a sensor interface that wakes a quadrature reference, lets it settle, measures and puts it back to sleep many times a second. Its limits are the locked files under `signoff/`.
 
-The five primitives are built with their grids, benches and sign-off: the common-centroid differential pair, the ratioed current mirror, the limiter diode pair, the common-centroid MiM capacitor pair and the guard ring, with the ring check (`checks/rings.py`) that proves a closed ring of the right kind around every differential pair in a GDS (`doc/primitives.rst`). `signoff run signoff/primitives.toml` ends with SIGNOFF PASS. The folded-cascode transconductor (`ota`) and its bias cell are built at schematic level, sized by `sizing/size.tcl` and characterised over the tuning range at five corners (`doc/ota.rst`). The oscillator's bias block, VCM reference and limiter with its references are built at schematic level, with their benches and the loop's excess in the sizing (`doc/blocks.rst`). The oscillator loop (`qosc`) is built at schematic level from these cells, with the 20 MHz bench that trims `ibias` from sleep and measures quadrature, THD, start-up and current, the bench of the two ends of the tuning sweep, the sleep bench and the bench of the two compared rows (frequency and pole shift predicted from the loop's small-signal admittances against a small start), at five corners and 30 mismatch samples, a bench of the loop's own excess and of the small-signal frequency at the top of the sweep, a bench of the loop's phase lag by pole and device with each node's capacitance by its loads, THD split into even and odd orders, the knee centre against the mean of the I node, and the sample deviation of the excess broken down by block (`doc/qosc.rst`). THD and quadrature miss their limits at the ff corners, and the top of the tuning sweep misses at the ss corners. No layout of these cells is drawn yet. The oscillator's layout and views are not built yet, and every row, cell, view and fault still missing or unmet is listed in `signoff/pending`.
+The five primitives are built with their grids, benches and sign-off: the common-centroid differential pair, the ratioed current mirror, the limiter diode pair, the common-centroid MiM capacitor pair and the guard ring, with the ring check (`checks/rings.py`) that proves a closed ring of the right kind around every differential pair in a GDS (`doc/primitives.rst`). `signoff run signoff/primitives.toml` ends with SIGNOFF PASS. The folded-cascode transconductor (`ota`) and its bias cell are built at schematic level, sized by `sizing/size.tcl` and characterised over the tuning range at five corners (`doc/ota.rst`). The oscillator's bias block, VCM reference and limiter with its references are built at schematic level, with their benches and the loop's excess in the sizing (`doc/blocks.rst`). The oscillator loop (`qosc`) is built at schematic level from these cells, with the 20 MHz bench that trims `ibias` from sleep and measures quadrature, THD, start-up and current, the bench of the two ends of the tuning sweep, the sleep bench and the bench of the two compared rows (frequency and pole shift predicted from the loop's small-signal admittances against a small start), at five corners and 30 mismatch samples, a bench of the loop's own excess and of the small-signal frequency at the top of the sweep, a bench of the loop's phase lag by pole and device with each node's capacitance by its loads, THD split into even and odd orders, the knee centre against the mean of the I node, and the sample deviation of the excess broken down by block (`doc/qosc.rst`). THD and quadrature miss their limits at the ff corners, and THD of I also fails at tt, 85 C. The top of the tuning sweep misses at the ss corners. No layout of these cells is drawn yet. The oscillator's layout and views are not built yet, and every row, cell, view and fault still missing or unmet is listed in `signoff/pending`.
 
 ## Set-up
 
